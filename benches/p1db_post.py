@@ -1,0 +1,65 @@
+"""Compression figures of the p1db bench."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure import raw, rf  # noqa: E402
+
+FREQUENCY = 0.9e9
+FIRST = 100e-9
+STEP = 3.2e-6
+POWERS = [0, 16, 18, 20, 22, 24]
+PERIODS = 20
+GATES = ["f1", "f2", "f3", "f4", "f5"]
+
+
+def step_end(index):
+    return FIRST + index * STEP
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    run = raw.read(folder / "p1db.raw")
+    time = run.scale
+    if time[-1] < step_end(len(POWERS) - 1) * (1 - 1e-9):
+        raise raw.RawError("p1db transient stopped before its last step")
+
+    # Measure each step over its last periods
+    inputs, gains, means = [], [], []
+    for index, power in enumerate(POWERS):
+        stop = step_end(index)
+        start = stop - PERIODS / FREQUENCY
+        source = rf.tone(time, run["v(tone)"], FREQUENCY, start, stop)
+        output = rf.tone(time, run["v(ant)"], FREQUENCY, start, stop)
+        available = rf.available_dbm(abs(source))
+        inputs.append(available)
+        gains.append(rf.dbm_from_peak(abs(output)) - available)
+        nodes = {"h": "v(xdut.xdetector.h)", "bus": "v(xdut.grx_series)"}
+        nodes.update({gate: f"v(xdut.{gate})" for gate in GATES})
+        means.append({name: rf.mean(time, run[vector], start, stop) for name, vector in nodes.items()})
+        print(f"p1db post: {available:6.2f} dBm in, gain {gains[-1]:7.3f} dB", file=sys.stderr)
+
+    # Interpolate the 1 dB point
+    point = rf.compression_point(inputs, gains)
+    if point is None:
+        point = inputs[-1]
+        print("p1db post: no 1 dB compression up to the last step; its power is printed as a bound",
+              file=sys.stderr)
+    print(f"tx_ip1db_0g9_dbm = {point:.3f}")
+
+    # Report the drop and the DC shifts at 20 dBm
+    at20 = POWERS.index(20)
+    print(f"gain_drop_20dbm_db = {gains[0] - gains[at20]:.4f}")
+    print(f"h_shift_20dbm_mv = {1e3 * (means[at20]['h'] - means[0]['h']):.3f}")
+    print(f"bus_shift_20dbm_mv = {1e3 * (means[at20]['bus'] - means[0]['bus']):.3f}")
+    shifts = {gate: 1e3 * abs(means[at20][gate] - means[0][gate]) for gate in GATES}
+    gate, shift = rf.worst(shifts)
+    print(f"gate_shift_max_20dbm_mv = {shift:.3f}")
+    print(f"p1db post: largest gate shift on {gate}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,1 @@
+"""Measurement code for the riesel-guard benches."""
