@@ -4,13 +4,18 @@ PYTHON ?= python3
 CONFIG ?= signoff/riesel_guard.toml
 CORNER ?= tt
 
-.PHONY: all tables sizing test signoff sim clean
+.PHONY: all tables sizing wells test signoff sim clean
 
-all: sizing
+all: tables wells sizing
 
-# Kit tables from ngspice, one file a corner
+# Kit tables from ngspice, one file a corner; the committed copy in tables/ must match
 tables:
 	$(PYTHON) tools/kit_tables.py --out build/tables
+
+# Well-diode settings of the transient benches; the committed copy in benches/ must match
+wells:
+	mkdir -p build
+	$(PYTHON) benches/wells.py > build/wells.inc
 
 # First-cut sizes from the committed tables
 sizing:

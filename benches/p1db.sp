@@ -2,12 +2,14 @@ riesel-guard TX input compression at 0.9 GHz
 .include $ROOT/ip/riesel_guard.spice
 .include $ROOT/benches/wells.inc
 
-* Staircase of open-circuit peaks: 0, 16, 18, 20, 22, 24 dBm available
-.param f0=0.9e9
 vdd vdd 0 {vdd}
-venv env 0 pwl(0 0.6325 100n 0.6325 101n 3.9905 3300n 3.9905 3301n 5.0238 6500n 5.0238
-+ 6501n 6.3246 9700n 6.3246 9701n 7.9621 12900n 7.9621 12901n 10.0237 16100n 10.0237)
-bsource tone 0 v = v(env) * sin(2 * 3.141592653589793 * f0 * time)
+
+* Staircase: 0, 20, 22, 24 dBm available, 4.5 us a step after 100 ns
+* Each source adds the next step in phase, since every delay is whole periods
+vstep0 tone1 0 sin(0 0.6325 0.9e9)
+vstep1 tone2 tone1 sin(0 5.6921 0.9e9 100n)
+vstep2 tone3 tone2 sin(0 1.6376 0.9e9 4.6u)
+vstep3 tone tone3 sin(0 2.0616 0.9e9 9.1u)
 
 * Ports through 50 ohm and pads
 rtx tone tx 50
@@ -30,7 +32,7 @@ xdut ant tx rx txen rxen vdd 0 riesel_guard
 .control
 set num_threads=1
 save v(ant) v(tx) v(tone) v(xdut.grx_series) v(xdut.gtx_shunt) v(xdut.f1) v(xdut.f2) v(xdut.f3) v(xdut.f4) v(xdut.f5) v(xdut.fh) v(xdut.xdetector.h)
-tran 25p 16.1u 0 25p
+tran 30p 13.6u 0 30p
 write p1db.raw v(ant) v(tx) v(tone) v(xdut.grx_series) v(xdut.gtx_shunt) v(xdut.f1) v(xdut.f2) v(xdut.f3) v(xdut.f4) v(xdut.f5) v(xdut.fh) v(xdut.xdetector.h)
 .endc
 .end

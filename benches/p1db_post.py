@@ -10,8 +10,8 @@ from measure import raw, rf  # noqa: E402
 
 FREQUENCY = 0.9e9
 FIRST = 100e-9
-STEP = 3.2e-6
-POWERS = [0, 16, 18, 20, 22, 24]
+STEP = 4.5e-6
+POWERS = [0, 20, 22, 24]
 PERIODS = 20
 GATES = ["f1", "f2", "f3", "f4", "f5"]
 
@@ -56,6 +56,8 @@ def main():
     print(f"h_shift_20dbm_mv = {1e3 * (means[at20]['h'] - means[0]['h']):.3f}")
     print(f"bus_shift_20dbm_mv = {1e3 * (means[at20]['bus'] - means[0]['bus']):.3f}")
     shifts = {gate: 1e3 * abs(means[at20][gate] - means[0][gate]) for gate in GATES}
+    for gate in GATES:
+        print(f"{gate}_shift_20dbm_mv = {1e3 * (means[at20][gate] - means[0][gate]):.3f}")
     gate, shift = rf.worst(shifts)
     print(f"gate_shift_max_20dbm_mv = {shift:.3f}")
     print(f"p1db post: largest gate shift on {gate}", file=sys.stderr)
