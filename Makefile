@@ -12,10 +12,11 @@ all: tables wells sizing
 tables:
 	$(PYTHON) tools/kit_tables.py --out build/tables
 
-# Well-diode settings of the transient benches; the committed copy in benches/ must match
+# Well-diode settings of the transient benches; the committed copies in benches/ must match
 wells:
 	mkdir -p build
 	$(PYTHON) benches/wells.py > build/wells.inc
+	$(PYTHON) benches/wells.py --top detector --instance xstring > build/wells_string.inc
 
 # First-cut sizes from the committed tables
 sizing:

@@ -1,11 +1,17 @@
 riesel-guard antenna zap
 .include $ROOT/ip/riesel_guard.spice
+.include $ROOT/benches/wells.inc
 
-* Zap as an ideal 1.2 A current pulse, 10 ns edges, 100 ns plateau from 10 ns
-izap 0 ant pwl(0 0 10n 0 20n 1.2 120n 1.2 130n 0)
+* Zap: a 50 ohm pulser, 10 ns edges, 100 ns plateau from 10 ns
+* The source is a transmission-line pulser as its Norton equivalent: 1.32 A
+* in parallel with 50 ohm, which drives 1.2 A into the specification's 6 V.
+* A higher antenna takes a little less current, a lower one a little more.
+izap 0 ant pwl(0 0 10n 0 20n 1.32 120n 1.32 130n 0)
+rzap ant 0 50
 cant ant 0 100f
 
-* Leave every other pin floating on its pad
+* Float every other pin on its pad
+* The 1 Gohm resistors only give the pads a DC path.
 ctx tx 0 100f
 crx rx 0 100f
 ctxen txen 0 100f
@@ -21,9 +27,12 @@ xdut ant tx rx txen rxen vdd 0 riesel_guard
 
 .control
 set num_threads=1
-option klu method=gear maxord=2 reltol=3e-3 trtol=20
 save all
-tran 50p 5.2u 0 0.1n
+* Run 5.2 us past the pulse's end; 0.2 ns steps at most
+* At reltol 1e-3 the ss_cold run stops with a collapsed time step at 18 ns;
+* runs at 2e-3 and 5e-3 agree within 0.02 V on the antenna.
+option reltol=2e-3
+tran 0.01n 5.33u 0 0.2n
 write esd.raw
 .endc
 .end

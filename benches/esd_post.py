@@ -16,8 +16,12 @@ START = 10e-9
 EDGE = 10e-9
 WIDTH = 100e-9
 END = START + 2 * EDGE + WIDTH
+# A device conducts once its V_GS passes 1 V, above the kit threshold at every corner
 CONDUCTING_VGS = 1.0
 SETTLE = 50e-9
+# Norton pulser of the deck: 1.32 A in parallel with 50 ohm
+PULSER_A = 1.32
+PULSER_OHM = 50.0
 TOP = "riesel_guard"
 MOS = {"sky130_fd_pr__nfet_01v8": 4, "sky130_fd_pr__pfet_01v8": 4}
 DIODES = {"sky130_fd_pr__model__parasitic__diode_pw2dn": 2,
@@ -83,6 +87,66 @@ def first_time(time, condition):
     return time[index[0]] if index.size else None
 
 
+def plateau_index(time):
+    """Index 80% of the way along the plateau."""
+    return int(np.argmin(np.abs(time - (START + EDGE + 0.8 * WIDTH))))
+
+
+def largest_pairs(run, devices):
+    """Largest voltage across any terminal pair, overall and per block."""
+    worst, worst_name, blocks = 0.0, "", {}
+    for name, model, nodes in devices:
+        waves = [voltage(run, n) for n in nodes]
+        block = name.split(".")[1]
+        for i in range(len(waves)):
+            for j in range(i + 1, len(waves)):
+                peak = float(np.max(np.abs(waves[i] - waves[j])))
+                label = f"{name} {nodes[i]}-{nodes[j]}"
+                if peak > blocks.get(block, (0.0, ""))[0]:
+                    blocks[block] = (peak, label)
+                if peak > worst:
+                    worst, worst_name = peak, label
+    return worst, worst_name, blocks
+
+
+def turn_on(run, rx):
+    """Time from the pulse's start until every RX device reaches V_GS 1 V."""
+    time = run.scale
+    times = []
+    for device in DEVICES:
+        drain, gate, source = (voltage(run, n) for n in rx[device])
+        on = first_time(time, (gate - source >= CONDUCTING_VGS) & (time >= START))
+        if on is None:
+            raise raw.RawError(f"rx_{device} never reaches V_GS {CONDUCTING_VGS} V")
+        times.append(on - START)
+    return max(times)
+
+
+def hold_decay(run):
+    """Fit the hold node's time constant from its decay after the pulse."""
+    time = run.scale
+    hold = voltage(run, "xdut.xdetector.h")
+    after = time >= END + SETTLE
+    t0, h0 = time[after][0], hold[after][0]
+    if h0 <= 0.1:
+        raise raw.RawError(f"hold node holds only {h0:.3f} V after the pulse")
+    fallen = first_time(time[after], hold[after] <= h0 / np.e)
+    if fallen is not None:
+        return h0, fallen - t0
+    if hold[-1] <= 0 or hold[-1] >= h0:
+        raise raw.RawError("hold node does not decay")
+    return h0, (time[-1] - t0) / np.log(h0 / hold[-1])
+
+
+def measure(label, function, *arguments):
+    """Run one measurement; report a failure instead of a number."""
+    try:
+        return function(*arguments)
+    except (raw.RawError, KeyError, IndexError, ValueError) as error:
+        print(f"esd: {label} not measured: {error}", file=sys.stderr)
+        return None
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     netlists = sys.argv[1:] or sorted(str(p) for p in (ROOT / "ip").glob("*.spice"))
@@ -100,60 +164,51 @@ def main():
     flatten(subcircuits, TOP, "xdut", dict(zip(top["ports"], pins)), devices)
     print(f"esd: {len(devices)} transistors and well diodes")
 
-    # Find the largest voltage across any terminal pair
-    worst, worst_name = 0.0, ""
-    for name, model, nodes in devices:
-        waves = [voltage(run, n) for n in nodes]
-        for i in range(len(waves)):
-            for j in range(i + 1, len(waves)):
-                peak = float(np.max(np.abs(waves[i] - waves[j])))
-                if peak > worst:
-                    worst, worst_name = peak, f"{name} {nodes[i]}-{nodes[j]}"
-    print(f"esd: largest pair {worst_name}")
-
     # Report the antenna peak
-    ant = voltage(run, "ant")
-    print(f"ant_max_v = {np.max(ant):.4f}")
-    print(f"pair_max_v = {worst:.4f}")
+    ant = measure("ant_max_v", voltage, run, "ant")
+    if ant is not None:
+        print(f"ant_max_v = {np.max(ant):.4f}")
+
+    # Report the current the pulser delivers on the plateau
+    if ant is not None:
+        delivered = PULSER_A - ant[plateau_index(time)] / PULSER_OHM
+        print(f"zap_plateau_a = {delivered:.4f}")
+
+    # Find the largest voltage across any terminal pair
+    pairs = measure("pair_max_v", largest_pairs, run, devices)
+    if pairs is not None:
+        worst, worst_name, blocks = pairs
+        for block, (peak, label) in sorted(blocks.items()):
+            print(f"esd: largest pair in {block}: {peak:.3f} V, {label}")
+        print(f"pair_max_v = {worst:.4f}")
 
     # Locate the RX devices
-    rx = {f"series{k}": (["ant", "xdut.xrxseries.n1", "xdut.xrxseries.n2", "xdut.xrxseries.n3",
-                          "xdut.xrxseries.n4", "rx"][k - 1],
-                         f"xdut.f{k}",
-                         ["xdut.xrxseries.n1", "xdut.xrxseries.n2", "xdut.xrxseries.n3",
-                          "xdut.xrxseries.n4", "rx"][k - 1]) for k in range(1, 6)}
+    stack = ["ant", "xdut.xrxseries.n1", "xdut.xrxseries.n2", "xdut.xrxseries.n3",
+             "xdut.xrxseries.n4", "rx"]
+    rx = {f"series{k}": (stack[k - 1], f"xdut.f{k}", stack[k]) for k in range(1, 6)}
     rx["shunt"] = ("rx", "xdut.fh", "0")
 
     # Time each device's turn-on
-    times = []
-    for device in DEVICES:
-        drain, gate, source = (voltage(run, n) for n in rx[device])
-        on = first_time(time, (gate - source >= CONDUCTING_VGS) & (time >= START))
-        if on is None:
-            raise SystemExit(f"esd: rx_{device} never reaches V_GS {CONDUCTING_VGS} V")
-        times.append(on - START)
-    print(f"t_on_ns = {max(times) * 1e9:.3f}")
+    on = measure("t_on_ns", turn_on, run, rx)
+    if on is not None:
+        print(f"t_on_ns = {on * 1e9:.3f}")
 
     # Fit the hold decay after the pulse
-    hold = voltage(run, "xdut.xdetector.h")
-    after = time >= END + SETTLE
-    t0, h0 = time[after][0], hold[after][0]
-    if h0 <= 0.1:
-        raise SystemExit(f"esd: hold node holds only {h0:.3f} V after the pulse")
-    fallen = first_time(time[after], hold[after] <= h0 / np.e)
-    if fallen is not None:
-        tau = fallen - t0
-    else:
-        tau = (time[-1] - t0) / np.log(h0 / max(hold[-1], 1e-6))
-    print(f"hold_start_v = {h0:.4f}")
-    print(f"hold_tau_us = {tau * 1e6:.4f}")
+    hold = measure("hold_tau_us", hold_decay, run)
+    if hold is not None:
+        print(f"hold_start_v = {hold[0]:.4f}")
+        print(f"hold_tau_us = {hold[1] * 1e6:.4f}")
 
     # Tabulate the RX devices at the antenna peak and on the plateau
-    peak = int(np.argmax(ant))
-    plateau = int(np.argmin(np.abs(time - (START + EDGE + 0.8 * WIDTH))))
+    if ant is None:
+        return
+    indices = (("peak", int(np.argmax(ant))), ("plateau", plateau_index(time)))
     for device in DEVICES:
-        drain, gate, source = (voltage(run, n) for n in rx[device])
-        for label, index in (("peak", peak), ("plateau", plateau)):
+        waves = measure(f"rx_{device}", lambda: [voltage(run, n) for n in rx[device]])
+        if waves is None:
+            continue
+        drain, gate, source = waves
+        for label, index in indices:
             print(f"rx_{device}_vds_{label} = {drain[index] - source[index]:.4f}")
             print(f"rx_{device}_vdg_{label} = {drain[index] - gate[index]:.4f}")
             print(f"rx_{device}_vgs_{label} = {gate[index] - source[index]:.4f}")

@@ -96,3 +96,41 @@ First round
      - risks the 30 minute aim
      - Six power steps that bracket compression in one transient.
      - CI log of the sign-off run's per-bench times
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - S1
+     - Capacitance-only extraction leaves the metal, contact and via resistance of the 1.2 A path
+       at 0 ohm. About 0.07 ohm a device adds 0.6 V to ANT at 1.2 A and a third to the RX
+       series loss budget, and neither the noise nor the zap rows would see it.
+     - degrades rx_nf, tx_il, esd_ant, esd_pair
+     - The schematic carries an estimated strap resistance of 0.07 ohm at each RX series device
+       and 0.06 ohm at each end of the RX shunt. The layout must be extracted with resistance
+       along ANT, RX and VSS.
+     - sp, nf and esd on the schematic; pending: rx_core_layout for the extracted netlist
+   * - S2
+     - Isolating diodes wired from H straight to RF-floating series gates conduct on the gates'
+       negative peaks in TX at 20 dBm (ff_hot) and pull H and the threshold down.
+     - blocks det_margin, tx_p1db
+     - H feeds only the shunt gate. Each series gate takes its own string tap, whose RF swing
+       matches the gate's share of the off stack, and rx_series has a port per fed gate.
+     - p1db printing each gate's shift at 20 dBm; det bench with tones (rows det_margin,
+       det_margin_mc)
+   * - S3
+     - A DC sweep of ANT meets the threshold's definition but misses the RF rectification that
+       lowers the real threshold by about 0.5 V, so the margin row can pass on a threshold that
+       does not hold at RF.
+     - degrades det_margin
+     - threshold_v is the ANT peak of a 0.9 and a 1.8 GHz tone, raised until the settled mean of
+       the RX series bus or of any RX series gate has risen by 20 mV.
+     - det bench (rows det_margin, det_margin_mc, det_threshold)

@@ -58,14 +58,24 @@ class Instance:
 
 class Cell:
     def __init__(self, name, ports):
-        self.name, self.ports, self.instances = name, ports, []
+        self.name, self.ports, self.instances, self.wires = name, ports, [], []
+
+    def net(self, node):
+        """Node name after merging nodes joined by plain wire resistors."""
+        merged = {node}
+        while True:
+            grown = merged | {b for a, b in self.wires if a in merged} | {a for a, b in self.wires if b in merged}
+            if grown == merged:
+                return min(merged)
+            merged = grown
 
     def of(self, model):
         return [instance for instance in self.instances if instance.model == model]
 
     def on(self, model, node):
         """Instances of a two-terminal kit model (resistor or MIM) with a terminal on node."""
-        return [instance for instance in self.of(model) if node in instance.nodes[:2]]
+        net = self.net(node)
+        return [instance for instance in self.of(model) if net in {self.net(n) for n in instance.nodes[:2]}]
 
 
 def read_cells(folder):
@@ -88,6 +98,8 @@ def read_cells(folder):
                 cells[cell.name] = cell
             elif tokens[0] == ".ends":
                 cell = None
+            elif cell is not None and tokens[0].startswith("r") and len(tokens) >= 4:
+                cell.wires.append((tokens[1], tokens[2]))
             elif cell is not None and tokens[0].startswith("x"):
                 positional = [token for token in tokens[1:] if "=" not in token]
                 params = dict(token.split("=", 1) for token in tokens[1:] if "=" in token)
@@ -126,23 +138,27 @@ def switch_sizes(cell, sheet, area):
             resistors = cell.on(RESISTOR, node)
             value = kohm(resistors[0], sheet) if len(resistors) == 1 else f"{len(resistors)} resistors"
             sizes[f"{cell.name}.{key}"].append((f"{device.name} on {node}", value, resistors))
-        feed = [c for c in cell.of(MIM) if set(c.nodes[:2]) == {drain, source}]
+        across = {cell.net(drain), cell.net(source)}
+        feed = [c for c in cell.of(MIM) if {cell.net(node) for node in c.nodes[:2]} == across]
         sizes[f"{cell.name}.feed_forward_{k}"] = [
             (f"across {device.name} ({drain}, {source})", sum(femtofarads(c, area) for c in feed), feed)]
     return sizes
 
 
 def detector_sizes(cell, sheet, area):
-    diodes = [d for d in cell.of(NFET) if d.nodes[0] == d.nodes[1]]
+    net = cell.net
+    ports = {net(port) for port in cell.ports}
+    diodes = [d for d in cell.of(NFET) if net(d.nodes[0]) == net(d.nodes[1])]
     string, node = [], cell.ports[0]
     while True:
-        step = [d for d in diodes if d.nodes[0] == node and d.nodes[2] not in cell.ports and d not in string]
+        step = [d for d in diodes if net(d.nodes[0]) == net(node) and net(d.nodes[2]) not in ports
+                and d not in string]
         if len(step) != 1:
             break
         string.append(step[0])
         node = step[0].nodes[2]
     hold = node
-    isolating = [d for d in diodes if d.nodes[2] in cell.ports]
+    isolating = [d for d in diodes if net(d.nodes[2]) in ports]
     return {
         "detector.string_length": [(f"diodes from {cell.ports[0]} to {hold}", len(string), string)],
         "detector.string_width": [(d.name, width(d), [d]) for d in string],
@@ -150,15 +166,15 @@ def detector_sizes(cell, sheet, area):
         "detector.isolating_width": [(d.name, width(d), [d]) for d in isolating],
         "detector.hold_capacitor": [(c.name, femtofarads(c, area), [c]) for c in cell.on(MIM, hold)],
         "detector.hold_resistor": [(r.name, kohm(r, sheet), [r]) for r in cell.on(RESISTOR, hold)
-                                   if "vdd" not in r.nodes[:2]],
+                                   if net("vdd") not in {net(n) for n in r.nodes[:2]}],
         "detector.dnw_resistor": [(r.name, kohm(r, sheet), [r]) for r in cell.on(RESISTOR, "vdd")],
     }
 
 
 def seldrv_sizes(cell, sheet, area):
     source = cell.ports[0]
-    first = [d for d in cell.of(NFET) + cell.of(PFET) if d.nodes[1] == source]
-    second = [d for d in cell.of(NFET) + cell.of(PFET) if d.nodes[1] != source]
+    first = [d for d in cell.of(NFET) + cell.of(PFET) if cell.net(d.nodes[1]) == cell.net(source)]
+    second = [d for d in cell.of(NFET) + cell.of(PFET) if d not in first]
     sizes = {"seldrv.select_resistor": [(r.name, kohm(r, sheet), [r]) for r in cell.of(RESISTOR)],
              "seldrv.bus_capacitor": [(c.name, femtofarads(c, area), [c]) for c in cell.of(MIM)]}
     for stage, devices in (("input", first), ("output", second)):
@@ -306,13 +322,14 @@ def test_reader_known_answers(tmp_path):
         "* cell\n.subckt cell A B VDD VSS\n"
         "xr A B VSS sky130_fd_pr__res_high_po w=0.35\n+ l=70 ; split line\n"
         "XC A VSS sky130_fd_pr__cap_mim_m3_1 W = 10 L=5 m=2\n"
-        "cw A VSS 10f\n.ends cell\n")
+        "cw A VSS 10f\nrw B C 0.07\n.ends cell\n")
     cell = read_cells(tmp_path)["cell"]
     resistor, mim = cell.instances
     assert cell.ports == ["a", "b", "vdd", "vss"]
     assert kohm(resistor, 350.0) == pytest.approx(70.0)
     assert femtofarads(mim, 2.0) == pytest.approx(200.0)
     assert [i.name for i in cell.on(RESISTOR, "b")] == ["xr"]
+    assert cell.net("c") == cell.net("b") != cell.net("a")
     assert number("10f") == pytest.approx(1e-14)
     assert number("1.5Meg") == pytest.approx(1.5e6)
     assert number("2m") == pytest.approx(2e-3)

@@ -541,7 +541,7 @@ def size(tables):
         rule = nice(rule)
         chosen = GATE_RESISTOR.get(block, rule)
         reason = reasons.get(block, "floating, loss and hold rules")
-        direct = "; the detector charges the gates directly" if block.startswith("rx") else ""
+        direct = "; the detector charges the gates directly" if block == "rx_series" else ""
         report.conflict(block, "R_G", options, f"{chosen / 1e3:.0f} kohm ({reason}){direct}")
         report.resistor(tt, block, "R_G", f"{block}.gate_resistor", chosen,
                         f"w R_G C_g,off {omega * chosen * cg_off * width:.0f} at 0.9 GHz; "
@@ -670,8 +670,8 @@ def size(tables):
     report.conflict("seldrv", "R_sel", [(f"bus settles in {MODE_SETTLE_TAU * 1e6:.1f} us "
                                          f"({c_bus_gates * 1e12:.1f} pF gates)", f"<= {r_select_mode / 1e3:.1f} kohm"),
                                         ("zap hold through an unpowered driver", f">= {r_select_hold / 1e3:.0f} kohm")],
-                    f"{SELECT_RESISTOR / 1e3:.1f} kohm, set in simulation; the unpowered driver must not "
-                    "sink the bus")
+                    f"{SELECT_RESISTOR / 1e3:.1f} kohm, set in simulation; settling wins, and the esd "
+                    "bench's hold_tau row checks the drain on H")
     report.resistor(tt, "seldrv", "R_sel", "seldrv.select_resistor", SELECT_RESISTOR,
                     f"bus tau {settle_most * 1e6:.2f} us at {settle_corner}")
     report.size("seldrv", "input inverter n", DRIVER_N_W, "um", "R_sel sets the bus edge, so small drivers",

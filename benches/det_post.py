@@ -1,0 +1,236 @@
+"""Threshold and margin figures of the det bench."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+import numpy as np  # noqa: E402
+
+from measure import raw, rf  # noqa: E402
+
+# The specification's criterion: a 20 mV rise of the settled mean
+RISE = 0.02
+
+# The staircases of benches/det.sp: available power of each step, step length
+LEVELS_DBM = [8, 10, 12, 14, 16, 18, 20, 22]
+RUNS = {
+    "0g9": {"frequency": 0.9e9, "file": "det_0g9.raw", "step": 1.5e-6},
+    "1g8": {"frequency": 1.8e9, "file": "det_1g8.raw", "step": 1.2e-6},
+}
+
+# Settled means: three 0.25 us windows (whole periods of both tones) end each step. A node
+# whose last two windows agree within FLAT has settled; one still moving is extrapolated as
+# a geometric series to its final value, if its steps shrink by a ratio under CONVERGING and
+# the extrapolation adds no more than REACH. Any other node has not settled, and a step
+# within NEAR of the rise below an unsettled crossing may hold it.
+WINDOW = 0.25e-6
+FLAT = 0.5e-3
+CONVERGING = 0.95
+REACH = 15e-3
+NEAR = 5e-3
+
+NODES = {
+    "bus": "v(xdut.grx_series)",
+    "f1": "v(xdut.f1)",
+    "f2": "v(xdut.f2)",
+    "f3": "v(xdut.f3)",
+    "f4": "v(xdut.f4)",
+    "f5": "v(xdut.f5)",
+}
+ANT = "v(ant)"
+ENVELOPE = "v(envelope)"
+
+# String drop runs: current forced into the spare string's top
+STRING = {"2ua": ("det_string_2ua.raw", 2e-6), "5ma": ("det_string_5ma.raw", 5e-3)}
+STRAY = 0.05
+
+
+class MeasureError(RuntimeError):
+    """A figure that the simulation does not support."""
+
+
+def log(message):
+    print(f"det post: {message}", file=sys.stderr, flush=True)
+
+
+def resampling_gain(time, frequency, start, stop):
+    """Gain of rf.tone for a unit sine on the simulator's own steps.
+
+    rf.tone resamples linearly, which loses about 1% of a 1.8 GHz tone at 30 ps steps.
+    """
+    window = (time >= start - 1 / frequency) & (time <= stop + 1 / frequency)
+    steps = time[window]
+    return abs(rf.tone(steps, np.sin(2 * np.pi * frequency * steps), frequency, start, stop))
+
+
+def settled_value(windows):
+    """Final value of a node from the means of three consecutive windows, or None."""
+    first, second, last = windows
+    step, before = last - second, second - first
+    if abs(step) <= FLAT:
+        return last
+    ratio = step / before if before else 0.0
+    if not 0 < ratio < CONVERGING:
+        return None
+    final = last + step * ratio / (1 - ratio)
+    return final if abs(final - last) <= REACH else None
+
+
+def measure_steps(run, frequency, levels, step):
+    """ANT peak and settled rise of every node over its quiescent level, per step."""
+    time = run.scale
+    if step < 3 * WINDOW:
+        raise MeasureError("steps shorter than three windows")
+
+    # Keep the steps the transient completed
+    count = min(len(levels), int(time[-1] / step * (1 + 1e-9)))
+    if count < len(levels):
+        log(f"transient at {frequency / 1e9:g} GHz stopped at {time[-1] * 1e6:.3f} us, "
+            f"in the {levels[count]} dBm step")
+
+    # Take the quiescent level from the operating point
+    quiescent = {name: float(run[vector][0]) for name, vector in NODES.items()}
+    steps = []
+    for index, dbm in enumerate(levels[:count]):
+        end = (index + 1) * step
+        start = end - WINDOW
+
+        # Check that the staircase matches the schedule
+        envelope = rf.mean(time, run[ENVELOPE], start, end)
+        if abs(envelope / rf.peak_from_available(dbm) - 1) > 1e-3:
+            raise MeasureError(f"step {index} holds {envelope:.4f} V, not {dbm} dBm")
+
+        peak = abs(rf.tone(time, run[ANT], frequency, start, end)) / resampling_gain(
+            time, frequency, start, end)
+        rises, settled = {}, {}
+        for name, vector in NODES.items():
+            windows = [rf.mean(time, run[vector], end - back * WINDOW, end - (back - 1) * WINDOW)
+                       for back in (3, 2, 1)]
+            final = settled_value(windows)
+            settled[name] = final is not None
+            rises[name] = (windows[-1] if final is None else final) - quiescent[name]
+        steps.append({"dbm": dbm, "peak": peak, "rises": rises, "settled": settled})
+    return steps
+
+
+def threshold(steps, complete=True):
+    """ANT peak where the first node's settled rise reaches RISE.
+
+    Returns (value, bound): bound is True when no step of a complete staircase reached the
+    rise, and value is then the highest step's ANT peak. Interpolates linearly in ANT peak
+    between the bracketing steps; the rise grows faster than linearly, so the chord crosses
+    first and errs low. A node whose bracketing steps have not settled crosses somewhere
+    between the step below (two below, if that one came within NEAR) and its upper step; when
+    that range starts below the lowest crossing, its start is returned instead.
+    """
+    crossings, ranges = {}, {}
+    for name in NODES:
+        for index, step in enumerate(steps):
+            rise = step["rises"][name]
+            if rise < RISE:
+                continue
+            if index == 0:
+                raise MeasureError(f"{name} rose {rise * 1e3:.1f} mV at the lowest step, "
+                                   f"{step['dbm']} dBm: the threshold lies below the staircase")
+            below = steps[index - 1]
+            if below["settled"][name] and step["settled"][name]:
+                low = below["rises"][name]
+                share = (RISE - low) / (rise - low)
+                crossings[name] = below["peak"] + share * (step["peak"] - below["peak"])
+                break
+
+            # Widen the range by a step when the step below came near the rise
+            if below["rises"][name] + NEAR >= RISE:
+                if index == 1:
+                    raise MeasureError(f"{name} has not settled near 20 mV at the lowest step")
+                below = steps[index - 2]
+            ranges[name] = below["peak"]
+            break
+    if not crossings and not ranges:
+        if not complete:
+            raise MeasureError("no 20 mV rise before the transient stopped")
+        return steps[-1]["peak"], True
+    lowest = rf.worst({**crossings, **ranges}, highest=False)
+    if lowest[0] in ranges:
+        name, value = lowest
+        log(f"{name} had not settled: its 20 mV rise lies above {value:.3f} V, "
+            "and that low end is taken")
+    else:
+        name, value = lowest
+        log(f"{name} is the first node to rise 20 mV, at {value:.3f} V")
+    return value, False
+
+
+def lower_threshold(thresholds):
+    """The lower threshold of several frequencies, each a (value, bound) pair.
+
+    A bound means "above value". The result is a bound only when the lowest value is one.
+    """
+    values = {key: value for key, (value, _) in thresholds.items()}
+    key, value = rf.worst(values, highest=False)
+    return key, value, thresholds[key][1]
+
+
+def string_drop(path, current):
+    """Drop from the spare string's top to its hold node at a forced current."""
+    run = raw.read(path)
+    top = float(run["v(string)"][0])
+    hold = float(run["v(xstring.h)"][0])
+    if abs(float(run["i(vstring)"][0]) / current - 1) > 1e-6:
+        raise MeasureError(f"{path.name}: the forced current is not {current:g} A")
+
+    # Check that the taps and the well bias take almost none of it
+    stray = sum(abs(float(run[f"v(stap{index})"][0])) for index in range(1, 6)) / 1e9
+    stray += abs(float(run["v(sbias)"][0])) / 1e9
+    if stray > STRAY * current:
+        raise MeasureError(f"{path.name}: {stray:g} A leaves the string before its hold node")
+    return top - hold
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        # Measure each frequency's staircase
+        thresholds, peaks = {}, {}
+        for key, setting in RUNS.items():
+            run = raw.read(folder / setting["file"])
+            steps = measure_steps(run, setting["frequency"], LEVELS_DBM, setting["step"])
+            if len(steps) <= LEVELS_DBM.index(20):
+                raise MeasureError(f"the {key} transient stopped before the 20 dBm step ended")
+            for step in steps:
+                rise = max(step["rises"].values())
+                log(f"{key}: {step['dbm']:3d} dBm, ANT peak {step['peak']:.3f} V, "
+                    f"largest rise {rise * 1e3:7.2f} mV")
+            thresholds[key] = threshold(steps, len(steps) == len(LEVELS_DBM))
+            peaks[key] = steps[LEVELS_DBM.index(20)]["peak"]
+
+        # Measure the string at both currents
+        drops = {key: string_drop(folder / name, current)
+                 for key, (name, current) in STRING.items()}
+    except (raw.RawError, MeasureError, KeyError, ValueError) as error:
+        log(f"failed: {error}")
+        sys.exit(1)
+
+    # Take the lower threshold and the higher 20 dBm peak
+    for key, (value, bound) in thresholds.items():
+        if bound:
+            log(f"{key}: no 20 mV rise up to {LEVELS_DBM[-1]} dBm, ANT peak {value:.3f} V")
+        else:
+            print(f"threshold_{key}_v = {value:.4f}")
+    key, value, bound = lower_threshold(thresholds)
+    if bound:
+        log(f"threshold_v is a bound: the threshold lies above {value:.3f} V at {key}")
+    print(f"threshold_v = {value:.4f}")
+    for name, peak in peaks.items():
+        print(f"ant_peak_20dbm_{name}_v = {peak:.4f}")
+    name, peak = rf.worst(peaks)
+    print(f"margin_v = {value - peak:.4f}")
+    log(f"margin taken against the {name} peak at 20 dBm")
+    for key, drop in drops.items():
+        print(f"string_drop_{key}_v = {drop:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,248 @@
+"""Known answers for the det bench's post script."""
+
+import importlib.util
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import raw, rf
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("det_post", ROOT / "benches" / "det_post.py")
+det_post = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(det_post)
+
+QUIESCENT = 0.004
+
+
+def write_raw(path, vectors, points=None):
+    """Write vectors (time first) as an ngspice binary raw file."""
+    names = list(vectors)
+    count = len(vectors[names[0]]) if points is None else points
+    lines = ["Title: det post test", "Date: today", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {count}", "Variables:"]
+    for index, name in enumerate(names):
+        kind = "time" if index == 0 else ("current" if name.startswith("i(") else "voltage")
+        lines.append(f"\t{index}\t{name}\t{kind}")
+    lines.append("Binary:")
+    table = np.column_stack([np.asarray(vectors[name], dtype="<f8") for name in names])
+    path.write_bytes(("\n".join(lines) + "\n").encode() + table.astype("<f8").tobytes())
+
+
+def staircase(setting, peaks, rises, lag=0.0, ramp=0.0, settling=0.2e-6):
+    """Synthetic run: ANT peak and a bus rise per step, gates quiet.
+
+    lag makes the bus approach each step's rise exponentially with time constant settling; ramp
+    adds a rise that grows linearly through each step, in V/s.
+    """
+    frequency, step = setting["frequency"], setting["step"]
+    levels = det_post.LEVELS_DBM
+    points_per_step = int(round(step * frequency * 16))
+    time = np.arange(len(levels) * points_per_step + 1) / (16 * frequency)
+    index = np.minimum((time / step * (1 - 1e-12)).astype(int), len(levels) - 1)
+    within = time - index * step
+    envelope = np.array([rf.peak_from_available(dbm) for dbm in levels])[index]
+    ant = np.array(peaks)[index] * np.sin(2 * math.pi * frequency * time)
+    settle = 1 - lag * np.exp(-within / settling)
+    bus = QUIESCENT + np.array(rises)[index] * settle + ramp * within
+    bus[0] = QUIESCENT
+    vectors = {"time": time, "v(ant)": ant, "v(envelope)": envelope, "v(xdut.grx_series)": bus}
+    for gate in ("f1", "f2", "f3", "f4", "f5"):
+        vectors[f"v(xdut.{gate})"] = np.full_like(time, QUIESCENT)
+    return vectors
+
+
+def string_run(path, current, top, hold, stray=0.0):
+    vectors = {"frequency": [0.0], "v(string)": [top], "v(xstring.h)": [hold],
+               "i(vstring)": [current], "v(sbias)": [stray * 1e9]}
+    for index in range(1, 6):
+        vectors[f"v(stap{index})"] = [0.0]
+    write_raw(path, vectors)
+
+
+PEAKS = [1.1, 1.5, 1.8, 2.2, 2.6, 2.9, 3.2, 3.4]
+RISES = [0.001, 0.002, 0.004, 0.008, 0.014, 0.018, 0.030, 0.06]
+
+
+def test_staircase_crossing_is_interpolated():
+    print("checking the crossing of a known staircase")
+    setting = det_post.RUNS["0g9"]
+    vectors = staircase(setting, PEAKS, RISES)
+    steps = det_post.measure_steps(_plot(vectors), setting["frequency"], det_post.LEVELS_DBM,
+                                   setting["step"])
+    assert [step["peak"] for step in steps] == pytest.approx(PEAKS, rel=1e-3)
+    assert [step["rises"]["bus"] for step in steps] == pytest.approx(RISES, abs=1e-9)
+    value, bound = det_post.threshold(steps)
+    # 20 mV lies a sixth of the way from 18 to 30 mV
+    assert not bound
+    assert value == pytest.approx(2.9 + (0.02 - 0.018) / 0.012 * 0.3, rel=1e-3)
+
+
+def _plot(vectors):
+    names = list(vectors)
+    return raw.Raw("t", "Transient Analysis", names,
+                   {name: np.asarray(values, dtype=float) for name, values in vectors.items()})
+
+
+def test_no_crossing_gives_a_bound():
+    setting = det_post.RUNS["1g8"]
+    steps = det_post.measure_steps(_plot(staircase(setting, PEAKS, [0.001] * len(PEAKS))),
+                                   setting["frequency"], det_post.LEVELS_DBM, setting["step"])
+    assert det_post.threshold(steps) == (pytest.approx(3.4, rel=1e-3), True)
+
+
+def test_crossing_at_the_lowest_step_fails():
+    setting = det_post.RUNS["0g9"]
+    steps = det_post.measure_steps(_plot(staircase(setting, PEAKS, [0.05] * len(PEAKS))),
+                                   setting["frequency"], det_post.LEVELS_DBM, setting["step"])
+    with pytest.raises(det_post.MeasureError):
+        det_post.threshold(steps)
+
+
+def test_lagging_steps_extrapolate_to_the_settled_rise():
+    print("checking the extrapolation of steps that are still settling")
+    setting = dict(det_post.RUNS["0g9"], step=1.0e-6)
+    vectors = staircase(setting, PEAKS, RISES, lag=1.0, settling=0.5e-6)
+    steps = det_post.measure_steps(_plot(vectors),
+                                   setting["frequency"], det_post.LEVELS_DBM, setting["step"])
+    # The last window still lacks 14% of each rise
+    assert steps[6]["rises"]["bus"] == pytest.approx(RISES[6], abs=2e-5)
+    value, bound = det_post.threshold(steps)
+    assert not bound
+    assert value == pytest.approx(2.9 + (0.02 - 0.018) / 0.012 * 0.3, rel=1e-3)
+
+
+def test_unsettled_bracket_fails():
+    setting = det_post.RUNS["0g9"]
+    steps = det_post.measure_steps(_plot(staircase(setting, PEAKS, RISES, ramp=2e4)),
+                                   setting["frequency"], det_post.LEVELS_DBM, setting["step"])
+    with pytest.raises(det_post.MeasureError):
+        det_post.threshold(steps)
+
+
+def test_unsettled_gate_below_the_crossing_gives_its_low_end(capsys):
+    setting = det_post.RUNS["0g9"]
+    vectors = staircase(setting, PEAKS, RISES)
+
+    # Ramp f1 by 20 mV/us from the 16 dBm step on, never settling
+    time = vectors["time"]
+    index = np.minimum((time / setting["step"] * (1 - 1e-12)).astype(int), len(PEAKS) - 1)
+    within = time - index * setting["step"]
+    vectors["v(xdut.f1)"] = QUIESCENT + np.where(index >= 4, 0.02e6 * within, 0.0)
+    steps = det_post.measure_steps(_plot(vectors), setting["frequency"], det_post.LEVELS_DBM,
+                                   setting["step"])
+    assert det_post.threshold(steps) == (pytest.approx(PEAKS[3], rel=1e-3), False)
+    assert "f1 had not settled" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lower_threshold_in_both_orders(order):
+    thresholds = dict(list({"0g9": (3.4, False), "1g8": (3.9, False)}.items())[::order])
+    assert det_post.lower_threshold(thresholds) == ("0g9", 3.4, False)
+    thresholds = dict(list({"0g9": (4.1, False), "1g8": (3.6, False)}.items())[::order])
+    assert det_post.lower_threshold(thresholds) == ("1g8", 3.6, False)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bound_above_a_value_is_not_the_lower(order):
+    thresholds = dict(list({"0g9": (3.4, False), "1g8": (3.7, True)}.items())[::order])
+    assert det_post.lower_threshold(thresholds) == ("0g9", 3.4, False)
+    thresholds = dict(list({"0g9": (3.9, False), "1g8": (3.7, True)}.items())[::order])
+    assert det_post.lower_threshold(thresholds) == ("1g8", 3.7, True)
+
+
+def run_post(folder):
+    print(f"running the post script on {folder}")
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "det_post.py")], cwd=ROOT,
+                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"},
+                          capture_output=True, text=True)
+
+
+def figures(output):
+    values = {}
+    for line in output.splitlines():
+        name, _, value = line.partition(" = ")
+        values[name] = float(value)
+    return values
+
+
+@pytest.fixture
+def complete(tmp_path):
+    # 0.9 GHz crosses lower (2.95 V) than 1.8 GHz (3.15 V); 1.8 GHz peaks higher at 20 dBm
+    write_raw(tmp_path / "det_0g9.raw", staircase(det_post.RUNS["0g9"], PEAKS, RISES))
+    peaks = [peak + 0.1 for peak in PEAKS]
+    rises = [0.0] * 5 + [0.01, 0.03, 0.1]
+    write_raw(tmp_path / "det_1g8.raw", staircase(det_post.RUNS["1g8"], peaks, rises))
+    string_run(tmp_path / "det_string_2ua.raw", 2e-6, 6.0, 0.4)
+    string_run(tmp_path / "det_string_5ma.raw", 5e-3, 9.5, 1.2)
+    return tmp_path
+
+
+def test_post_prints_known_figures(complete):
+    result = run_post(complete)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    expected = 2.9 + (0.02 - 0.018) / 0.012 * 0.3
+    assert values["threshold_0g9_v"] == pytest.approx(expected, rel=1e-3)
+    assert values["threshold_1g8_v"] == pytest.approx(3.0 + 0.5 * 0.3, rel=1e-3)
+    assert values["threshold_v"] == pytest.approx(expected, rel=1e-3)
+    assert values["margin_v"] == pytest.approx(expected - 3.3, rel=1e-3)
+    assert values["string_drop_2ua_v"] == pytest.approx(5.6)
+    assert values["string_drop_5ma_v"] == pytest.approx(8.3)
+
+
+def test_post_fails_on_a_missing_run(complete):
+    (complete / "det_1g8.raw").unlink()
+    result = run_post(complete)
+    assert result.returncode != 0
+    assert "threshold_v" not in result.stdout
+    assert "margin_v" not in result.stdout
+
+
+def test_post_fails_on_a_truncated_run(complete):
+    path = complete / "det_0g9.raw"
+    path.write_bytes(path.read_bytes()[:-800])
+    result = run_post(complete)
+    assert result.returncode != 0
+    assert "threshold_v" not in result.stdout
+
+
+def cut(vectors, stop):
+    keep = vectors["time"] <= stop
+    return {name: values[keep] for name, values in vectors.items()}
+
+
+def test_post_fails_on_a_transient_that_stopped_before_20_dbm(complete):
+    vectors = staircase(det_post.RUNS["0g9"], PEAKS, RISES)
+    write_raw(complete / "det_0g9.raw", cut(vectors, 9.5e-6))
+    result = run_post(complete)
+    assert result.returncode != 0
+    assert "threshold_v" not in result.stdout
+
+
+def test_post_fails_on_a_transient_that_stopped_before_crossing(complete):
+    vectors = staircase(det_post.RUNS["1g8"], PEAKS, [0.0] * 7 + [0.05])
+    write_raw(complete / "det_1g8.raw", cut(vectors, 9.0e-6))
+    result = run_post(complete)
+    assert result.returncode != 0
+    assert "threshold_v" not in result.stdout
+
+
+def test_post_keeps_the_steps_before_a_stop(complete):
+    vectors = staircase(det_post.RUNS["0g9"], PEAKS, RISES)
+    write_raw(complete / "det_0g9.raw", cut(vectors, 11.0e-6))
+    result = run_post(complete)
+    assert result.returncode == 0, result.stderr
+    assert "stopped" in result.stderr
+    assert figures(result.stdout)["threshold_v"] == pytest.approx(2.95, rel=1e-3)
+
+
+def test_post_fails_when_the_string_leaks(complete):
+    string_run(complete / "det_string_2ua.raw", 2e-6, 6.0, 0.4, stray=1e-6)
+    result = run_post(complete)
+    assert result.returncode != 0
+    assert "string_drop_2ua_v" not in result.stdout

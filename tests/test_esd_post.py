@@ -1,0 +1,80 @@
+"""Known answers for the zap figures."""
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import raw
+
+spec = importlib.util.spec_from_file_location(
+    "esd_post", Path(__file__).resolve().parents[1] / "benches" / "esd_post.py")
+esd = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(esd)
+
+TIME = np.linspace(0, 5.3e-6, 53001)
+
+
+def run_of(vectors):
+    names = ["time"] + list(vectors)
+    table = {"time": TIME}
+    table.update(vectors)
+    return raw.Raw("zap", "Transient Analysis", names, table)
+
+
+def decay(tau, level=3.0):
+    start = esd.END + esd.SETTLE
+    return np.where(TIME < start, level, level * np.exp(-(TIME - start) / tau))
+
+
+@pytest.mark.parametrize("tau", [0.8e-6, 1.5e-6])
+def test_hold_decay_falls_through_one_over_e(tau):
+    level, fitted = esd.hold_decay(run_of({"v(xdut.xdetector.h)": decay(tau)}))
+    assert level == pytest.approx(3.0, rel=1e-3)
+    assert fitted == pytest.approx(tau, rel=0.01)
+
+
+def test_hold_decay_fits_a_slow_tail():
+    level, fitted = esd.hold_decay(run_of({"v(xdut.xdetector.h)": decay(20e-6)}))
+    assert fitted == pytest.approx(20e-6, rel=0.02)
+
+
+def test_hold_decay_rejects_a_flat_node():
+    with pytest.raises(raw.RawError):
+        esd.hold_decay(run_of({"v(xdut.xdetector.h)": np.full_like(TIME, 0.05)}))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_pair_in_both_orders(order):
+    small = 2.0 * np.sin(TIME * 1e7)
+    large = 5.0 * np.sin(TIME * 1e7)
+    vectors = {"v(a)": small, "v(b)": np.zeros_like(TIME), "v(c)": large, "v(d)": -large}
+    devices = [("xdut.xone.xm1", "nfet", ["a", "b"]), ("xdut.xtwo.xm1", "nfet", ["c", "d"])][::order]
+    worst, name, blocks = esd.largest_pairs(run_of(vectors), devices)
+    assert worst == pytest.approx(10.0, rel=1e-3)
+    assert name.startswith("xdut.xtwo.xm1")
+    assert blocks["xone"][0] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_turn_on_takes_the_last_device():
+    vectors = {"v(zero)": np.zeros_like(TIME)}
+    rx = {}
+    for index, device in enumerate(esd.DEVICES):
+        # Each gate crosses 1 V at 2 ns plus 1 ns a device after the pulse starts
+        crossing = esd.START + (2 + index) * 1e-9
+        vectors[f"v(g{index})"] = np.clip((TIME - esd.START) / (crossing - esd.START), 0, 3)
+        rx[device] = ("zero", f"g{index}", "zero")
+    assert esd.turn_on(run_of(vectors), rx) == pytest.approx(7e-9, abs=2e-10)
+
+
+def test_turn_on_fails_when_a_device_stays_off():
+    vectors = {"v(zero)": np.zeros_like(TIME), "v(g)": np.full_like(TIME, 0.5)}
+    rx = {device: ("zero", "g", "zero") for device in esd.DEVICES}
+    with pytest.raises(raw.RawError):
+        esd.turn_on(run_of(vectors), rx)
+
+
+def test_missing_node_fails():
+    with pytest.raises(raw.RawError):
+        esd.voltage(run_of({"v(a)": np.zeros_like(TIME)}), "xdut.nowhere")
