@@ -15,7 +15,7 @@ xs8 t7 t7 t8 t8 sky130_fd_pr__nfet_01v8 w=100 nf=20 l=0.15 ad=14.5 as=16 pd=5.8 
 xs9 t8 t8 t9 t9 sky130_fd_pr__nfet_01v8 w=100 nf=20 l=0.15 ad=14.5 as=16 pd=5.8 ps=16.4
 xs10 t9 t9 H H sky130_fd_pr__nfet_01v8 w=100 nf=20 l=0.15 ad=14.5 as=16 pd=5.8 ps=16.4
 
-* hold node, 10 pF and 200 kohm
+* hold node, 10 pF and about 170 kohm
 xch H VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xrh H VSS VSS sky130_fd_pr__res_high_po w=0.35 l=183
 
