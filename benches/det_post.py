@@ -46,6 +46,10 @@ ENVELOPE = "v(envelope)"
 STRING = {"2ua": ("det_string_2ua.raw", 2e-6), "5ma": ("det_string_5ma.raw", 5e-3)}
 STRAY = 0.05
 
+# Kinds of bound a threshold can be
+ABOVE = "above"
+BELOW = "below"
+
 
 class MeasureError(RuntimeError):
     """A figure that the simulation does not support."""
@@ -118,22 +122,25 @@ def measure_steps(run, frequency, levels, step):
 def threshold(steps, complete=True):
     """ANT peak where the first node's settled rise reaches RISE.
 
-    Returns (value, bound): bound is True when no step of a complete staircase reached the
-    rise, and value is then the highest step's ANT peak. Interpolates linearly in ANT peak
+    Returns (value, bound): bound is None for a crossing inside the staircase, ABOVE when no
+    step of a complete staircase reached the rise (value is then the highest step's ANT
+    peak), and BELOW when a node crossed at or next to the lowest step (value is then that
+    step's ANT peak, which the threshold cannot exceed). Interpolates linearly in ANT peak
     between the bracketing steps; the rise grows faster than linearly, so the chord crosses
     first and errs low. A node whose bracketing steps have not settled crosses somewhere
     between the step below (two below, if that one came within NEAR) and its upper step; when
     that range starts below the lowest crossing, its start is returned instead.
     """
-    crossings, ranges = {}, {}
+    crossings, ranges, ceilings = {}, {}, {}
     for name in NODES:
         for index, step in enumerate(steps):
             rise = step["rises"][name]
             if rise < RISE:
                 continue
             if index == 0:
-                raise MeasureError(f"{name} rose {rise * 1e3:.1f} mV at the lowest step, "
-                                   f"{step['dbm']} dBm: the threshold lies below the staircase")
+                log(f"{name} rose {rise * 1e3:.1f} mV at the lowest step, {step['dbm']} dBm")
+                ceilings[name] = step["peak"]
+                break
             below = steps[index - 1]
             if below["settled"][name] and step["settled"][name]:
                 low = below["rises"][name]
@@ -144,14 +151,20 @@ def threshold(steps, complete=True):
             # Widen the range by a step when the step below came near the rise
             if below["rises"][name] + NEAR >= RISE:
                 if index == 1:
-                    raise MeasureError(f"{name} has not settled near 20 mV at the lowest step")
+                    log(f"{name} has not settled near 20 mV at the lowest step")
+                    ceilings[name] = step["peak"]
+                    break
                 below = steps[index - 2]
             ranges[name] = below["peak"]
             break
+    if ceilings:
+        name, value = rf.worst(ceilings, highest=False)
+        log(f"the threshold lies below the staircase's {value:.3f} V ({name})")
+        return value, BELOW
     if not crossings and not ranges:
         if not complete:
             raise MeasureError("no 20 mV rise before the transient stopped")
-        return steps[-1]["peak"], True
+        return steps[-1]["peak"], ABOVE
     lowest = rf.worst({**crossings, **ranges}, highest=False)
     if lowest[0] in ranges:
         name, value = lowest
@@ -160,16 +173,20 @@ def threshold(steps, complete=True):
     else:
         name, value = lowest
         log(f"{name} is the first node to rise 20 mV, at {value:.3f} V")
-    return value, False
+    return value, None
 
 
 def lower_threshold(thresholds):
     """The lower threshold of several frequencies, each a (value, bound) pair.
 
-    A bound means "above value". The result is a bound only when the lowest value is one.
+    ABOVE means "above value" and BELOW "at most value". The lowest value is taken; the result
+    is ABOVE only when that value is one, and BELOW whenever any frequency's is, since the
+    lower threshold then lies at or below the lowest value.
     """
     values = {key: value for key, (value, _) in thresholds.items()}
     key, value = rf.worst(values, highest=False)
+    if any(bound == BELOW for _, bound in thresholds.values()):
+        return key, value, BELOW
     return key, value, thresholds[key][1]
 
 
@@ -215,17 +232,26 @@ def main():
 
     # Take the lower threshold and the higher 20 dBm peak
     for key, (value, bound) in thresholds.items():
-        if bound:
+        if bound == ABOVE:
             log(f"{key}: no 20 mV rise up to {LEVELS_DBM[-1]} dBm, ANT peak {value:.3f} V")
+        elif bound == BELOW:
+            log(f"{key}: 20 mV rise at or next to the lowest step, ANT peak {value:.3f} V")
         else:
             print(f"threshold_{key}_v = {value:.4f}")
     key, value, bound = lower_threshold(thresholds)
-    if bound:
+    if bound == ABOVE:
         log(f"threshold_v is a bound: the threshold lies above {value:.3f} V at {key}")
+    elif bound == BELOW:
+        log(f"threshold_v is a bound: the threshold lies at or below {value:.3f} V")
     print(f"threshold_v = {value:.4f}")
     for name, peak in peaks.items():
         print(f"ant_peak_20dbm_{name}_v = {peak:.4f}")
     name, peak = rf.worst(peaks)
+
+    # A threshold below the staircase gives a margin that can only be lower
+    if bound == BELOW and value >= peak:
+        log("failed: a threshold below the staircase lies above the 20 dBm peak")
+        sys.exit(1)
     print(f"margin_v = {value - peak:.4f}")
     log(f"margin taken against the {name} peak at 20 dBm")
     for key, drop in drops.items():

@@ -29,9 +29,6 @@ xdut ant tx rx txen rxen vdd 0 riesel_guard
 set num_threads=1
 save all
 * Run 5.2 us past the pulse's end; 0.2 ns steps at most
-* At reltol 1e-3 the ss_cold run stops with a collapsed time step at 18 ns;
-* runs at 2e-3 and 5e-3 agree within 0.02 V on the antenna.
-option reltol=2e-3
 tran 0.01n 5.33u 0 0.2n
 write esd.raw
 .endc

@@ -78,7 +78,7 @@ def test_staircase_crossing_is_interpolated():
     assert [step["rises"]["bus"] for step in steps] == pytest.approx(RISES, abs=1e-9)
     value, bound = det_post.threshold(steps)
     # 20 mV lies a sixth of the way from 18 to 30 mV
-    assert not bound
+    assert bound is None
     assert value == pytest.approx(2.9 + (0.02 - 0.018) / 0.012 * 0.3, rel=1e-3)
 
 
@@ -92,15 +92,22 @@ def test_no_crossing_gives_a_bound():
     setting = det_post.RUNS["1g8"]
     steps = det_post.measure_steps(_plot(staircase(setting, PEAKS, [0.001] * len(PEAKS))),
                                    setting["frequency"], det_post.LEVELS_DBM, setting["step"])
-    assert det_post.threshold(steps) == (pytest.approx(3.4, rel=1e-3), True)
+    assert det_post.threshold(steps) == (pytest.approx(3.4, rel=1e-3), det_post.ABOVE)
 
 
-def test_crossing_at_the_lowest_step_fails():
+def test_crossing_at_the_lowest_step_gives_a_ceiling():
     setting = det_post.RUNS["0g9"]
     steps = det_post.measure_steps(_plot(staircase(setting, PEAKS, [0.05] * len(PEAKS))),
                                    setting["frequency"], det_post.LEVELS_DBM, setting["step"])
-    with pytest.raises(det_post.MeasureError):
-        det_post.threshold(steps)
+    assert det_post.threshold(steps) == (pytest.approx(1.1, rel=1e-3), det_post.BELOW)
+
+
+def test_unsettled_rise_near_the_lowest_step_gives_a_ceiling():
+    setting = det_post.RUNS["0g9"]
+    rises = [0.012, 0.03] + [0.05] * 6
+    steps = det_post.measure_steps(_plot(staircase(setting, PEAKS, rises, ramp=4e3)),
+                                   setting["frequency"], det_post.LEVELS_DBM, setting["step"])
+    assert det_post.threshold(steps) == (pytest.approx(1.5, rel=1e-3), det_post.BELOW)
 
 
 def test_lagging_steps_extrapolate_to_the_settled_rise():
@@ -116,12 +123,12 @@ def test_lagging_steps_extrapolate_to_the_settled_rise():
     assert value == pytest.approx(2.9 + (0.02 - 0.018) / 0.012 * 0.3, rel=1e-3)
 
 
-def test_unsettled_bracket_fails():
+def test_node_ramping_from_the_lowest_step_gives_a_ceiling():
+    # 20 mV/us adds 30 mV to every step, so the lowest already passes the rise
     setting = det_post.RUNS["0g9"]
     steps = det_post.measure_steps(_plot(staircase(setting, PEAKS, RISES, ramp=2e4)),
                                    setting["frequency"], det_post.LEVELS_DBM, setting["step"])
-    with pytest.raises(det_post.MeasureError):
-        det_post.threshold(steps)
+    assert det_post.threshold(steps) == (pytest.approx(1.1, rel=1e-3), det_post.BELOW)
 
 
 def test_unsettled_gate_below_the_crossing_gives_its_low_end(capsys):
@@ -135,24 +142,34 @@ def test_unsettled_gate_below_the_crossing_gives_its_low_end(capsys):
     vectors["v(xdut.f1)"] = QUIESCENT + np.where(index >= 4, 0.02e6 * within, 0.0)
     steps = det_post.measure_steps(_plot(vectors), setting["frequency"], det_post.LEVELS_DBM,
                                    setting["step"])
-    assert det_post.threshold(steps) == (pytest.approx(PEAKS[3], rel=1e-3), False)
+    assert det_post.threshold(steps) == (pytest.approx(PEAKS[3], rel=1e-3), None)
     assert "f1 had not settled" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_lower_threshold_in_both_orders(order):
-    thresholds = dict(list({"0g9": (3.4, False), "1g8": (3.9, False)}.items())[::order])
-    assert det_post.lower_threshold(thresholds) == ("0g9", 3.4, False)
-    thresholds = dict(list({"0g9": (4.1, False), "1g8": (3.6, False)}.items())[::order])
-    assert det_post.lower_threshold(thresholds) == ("1g8", 3.6, False)
+    thresholds = dict(list({"0g9": (3.4, None), "1g8": (3.9, None)}.items())[::order])
+    assert det_post.lower_threshold(thresholds) == ("0g9", 3.4, None)
+    thresholds = dict(list({"0g9": (4.1, None), "1g8": (3.6, None)}.items())[::order])
+    assert det_post.lower_threshold(thresholds) == ("1g8", 3.6, None)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_bound_above_a_value_is_not_the_lower(order):
-    thresholds = dict(list({"0g9": (3.4, False), "1g8": (3.7, True)}.items())[::order])
-    assert det_post.lower_threshold(thresholds) == ("0g9", 3.4, False)
-    thresholds = dict(list({"0g9": (3.9, False), "1g8": (3.7, True)}.items())[::order])
-    assert det_post.lower_threshold(thresholds) == ("1g8", 3.7, True)
+    above = det_post.ABOVE
+    thresholds = dict(list({"0g9": (3.4, None), "1g8": (3.7, above)}.items())[::order])
+    assert det_post.lower_threshold(thresholds) == ("0g9", 3.4, None)
+    thresholds = dict(list({"0g9": (3.9, None), "1g8": (3.7, above)}.items())[::order])
+    assert det_post.lower_threshold(thresholds) == ("1g8", 3.7, above)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ceiling_keeps_the_lower_a_ceiling(order):
+    below = det_post.BELOW
+    thresholds = dict(list({"0g9": (1.1, below), "1g8": (3.7, None)}.items())[::order])
+    assert det_post.lower_threshold(thresholds) == ("0g9", 1.1, below)
+    thresholds = dict(list({"0g9": (1.3, below), "1g8": (1.2, None)}.items())[::order])
+    assert det_post.lower_threshold(thresholds) == ("1g8", 1.2, below)
 
 
 def run_post(folder):
@@ -239,6 +256,18 @@ def test_post_keeps_the_steps_before_a_stop(complete):
     assert result.returncode == 0, result.stderr
     assert "stopped" in result.stderr
     assert figures(result.stdout)["threshold_v"] == pytest.approx(2.95, rel=1e-3)
+
+
+def test_post_prints_a_ceiling_and_its_failing_margin(complete):
+    write_raw(complete / "det_0g9.raw",
+              staircase(det_post.RUNS["0g9"], PEAKS, [0.05] * len(PEAKS)))
+    result = run_post(complete)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert "threshold_0g9_v" not in values
+    assert values["threshold_v"] == pytest.approx(1.1, rel=1e-3)
+    assert values["margin_v"] == pytest.approx(1.1 - 3.3, rel=1e-3)
+    assert "at or below" in result.stderr
 
 
 def test_post_fails_when_the_string_leaks(complete):
