@@ -125,9 +125,9 @@ def threshold(steps, complete=True):
     Returns (value, bound): bound is None for a crossing inside the staircase, ABOVE when no
     step of a complete staircase reached the rise (value is then the highest step's ANT
     peak), and BELOW when a node crossed at or next to the lowest step (value is then that
-    step's ANT peak, which the threshold cannot exceed). Interpolates linearly in ANT peak
-    between the bracketing steps; the rise grows faster than linearly, so the chord crosses
-    first and errs low. A node whose bracketing steps have not settled crosses somewhere
+    step's ANT peak or a lower crossing of another node, which the threshold cannot exceed).
+    Interpolates linearly in ANT peak between the bracketing steps; the rise grows faster than
+    linearly, so the chord crosses first and errs low. A node whose bracketing steps have not settled crosses somewhere
     between the step below (two below, if that one came within NEAR) and its upper step; when
     that range starts below the lowest crossing, its start is returned instead.
     """
@@ -158,8 +158,8 @@ def threshold(steps, complete=True):
             ranges[name] = below["peak"]
             break
     if ceilings:
-        name, value = rf.worst(ceilings, highest=False)
-        log(f"the threshold lies below the staircase's {value:.3f} V ({name})")
+        name, value = rf.worst({**crossings, **ceilings}, highest=False)
+        log(f"the threshold lies at or below {value:.3f} V ({name})")
         return value, BELOW
     if not crossings and not ranges:
         if not complete:

@@ -146,6 +146,31 @@ def test_unsettled_gate_below_the_crossing_gives_its_low_end(capsys):
     assert "f1 had not settled" in capsys.readouterr().err
 
 
+def manual_steps(rises_by_node, unsettled=()):
+    """Steps with the given rises per node; nodes in unsettled never settle."""
+    peaks = PEAKS[:len(next(iter(rises_by_node.values())))]
+    steps = []
+    for index, peak in enumerate(peaks):
+        rises = {name: 0.0 for name in det_post.NODES}
+        rises.update({name: values[index] for name, values in rises_by_node.items()})
+        steps.append({"dbm": det_post.LEVELS_DBM[index], "peak": peak, "rises": rises,
+                      "settled": {name: name not in unsettled for name in det_post.NODES}})
+    return steps
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_crossing_below_a_ceiling_is_taken(order):
+    # bus creeps near 20 mV at the lowest step, a ceiling at 1.5 V; f1 crosses at 1.3 V
+    rises = dict(list({"bus": [0.016, 0.03, 0.05], "f1": [0.01, 0.03, 0.05]}.items())[::order])
+    steps = manual_steps(rises, unsettled=("bus",))
+    assert det_post.threshold(steps) == (pytest.approx(1.3), det_post.BELOW)
+
+    # With f1 crossing above the ceiling, the ceiling stands
+    rises = dict(list({"bus": [0.016, 0.03, 0.05], "f1": [0.0, 0.01, 0.03]}.items())[::order])
+    steps = manual_steps(rises, unsettled=("bus",))
+    assert det_post.threshold(steps) == (pytest.approx(1.5), det_post.BELOW)
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_lower_threshold_in_both_orders(order):
     thresholds = dict(list({"0g9": (3.4, None), "1g8": (3.9, None)}.items())[::order])

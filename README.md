@@ -23,8 +23,8 @@ RXEN -> [seldrv] -> RX series gates, TX shunt gates (each through its own resist
 
 These figures come from the schematic (junction areas, kit well diodes, estimated wire
 capacitance and strap resistance) in one sign-off run, `bash .ci/run` on a clean clone on
-2026-12-20, at the four locked corners (tt; ss_hot and ss_cold at 1.62 V; ff_hot at 1.98 V). A
-row that failed is listed in `signoff/pending` with its reason.
+2026-12-21, at the four locked corners (tt; ss_hot and ss_cold at 1.62 V; ff_hot at 1.98 V) and
+ten mismatch samples at ff_hot. A row that failed is listed in `signoff/pending` with its reason.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -33,22 +33,24 @@ row that failed is listed in `signoff/pending` with its reason.
 | TX insertion loss at 1.8 GHz (sp) | at most 1.5 dB | 0.95 dB | ss_hot | met |
 | ANT to RX isolation in TX mode at 1.8 GHz (sp) | at least 20 dB | 54.6 dB | ss_hot | met |
 | antenna return loss, both modes, 0.9 to 1.8 GHz (sp) | at least 10 dB | 9.03 dB | ss_hot | missed (RX mode; also tt, ss_cold) |
-| TX input 1 dB compression at 0.9 GHz (p1db) | at least 20 dBm | 21.84 dBm | ff_hot | no figure at tt, ss_hot, ss_cold (25 minute limit) |
-| zap: antenna peak (esd) | at most 6 V | 14.56 V | ss_hot | missed |
+| TX input 1 dB compression at 0.9 GHz (p1db) | at least 20 dBm | 21.15 dBm | ss_hot | met |
+| zap: antenna peak (esd) | at most 6 V | 14.58 V | ss_hot | missed |
 | zap: largest terminal pair (esd) | at most 3.6 V | 16.79 V | tt | missed |
-| zap: every RX device conducting (esd) | at most 10 ns | 3.55 ns | ff_hot | met |
+| zap: every RX device conducting (esd) | at most 10 ns | 3.60 ns | ff_hot | met |
 | hold node time constant (esd) | at least 1 us | 0.58 us | ff_hot | missed |
-| detector margin at 20 dBm (det) | at least 0 V | -2.17 V | tt | missed; no figure at ss_hot, ss_cold |
+| detector margin at 20 dBm (det) | at least 0 V | -2.19 V | ss_cold | missed at every corner |
 | detector margin under mismatch (det) | at least 0 V | no figure | ff_hot | missed |
-| detector threshold (det) | at most 6 V | 1.18 V | ff_hot | met at tt and ff_hot; no figure at ss_hot, ss_cold |
+| detector threshold (det) | at most 6 V | 1.29 V | ff_hot | met |
 | supply current (idd) | at most 1 uA | 0.17 uA | tt | met |
 | whole-circuit loss 1 us after each select edge, tt (mode) | at most 2 dB | 0.86 dB | tt | met |
 | the same at every corner (mode) | at most 2 dB | 1.11 dB | ss_hot | met |
 | model against transistors, RX loss | at most 0.3 dB | no figure | | the model is not built yet |
 
-The zap does not clamp yet: the RX arm conducts within 3.5 ns but ANT rises to 12.5 to 14.6 V, and
-the detector lifts the RX gates below 20 dBm. `doc/design_notes.rst` reads the zap device by
-device and explains both.
+The zap does not clamp yet: the RX arm conducts within 3.6 ns but ANT rises to 12.4 to 14.6 V, and
+the detector lifts the RX gates below 20 dBm. At ss_cold a gate already rose 20 mV at the det
+bench's lowest step, so the threshold there (0.75 V) and its margin are ceilings. The model row
+has no figure because the model is not built yet. `doc/design_notes.rst` reads the zap device
+by device and explains both.
 
 ## Ports
 
