@@ -39,7 +39,7 @@ ten mismatch samples at ff_hot. A row that failed is listed in `signoff/pending`
 | zap: every RX device conducting (esd) | at most 10 ns | 3.60 ns | ff_hot | met |
 | hold node time constant (esd) | at least 1 us | 0.58 us | ff_hot | missed |
 | detector margin at 20 dBm (det) | at least 0 V | -2.19 V | ss_cold | missed at every corner |
-| detector margin under mismatch (det) | at least 0 V | no figure | ff_hot | missed |
+| detector margin under mismatch (det) | at least 0 V | -2.15 V | ff_hot, sample 7 | missed in all ten samples |
 | detector threshold (det) | at most 6 V | 1.29 V | ff_hot | met |
 | supply current (idd) | at most 1 uA | 0.17 uA | tt | met |
 | whole-circuit loss 1 us after each select edge, tt (mode) | at most 2 dB | 0.86 dB | tt | met |
@@ -47,10 +47,10 @@ ten mismatch samples at ff_hot. A row that failed is listed in `signoff/pending`
 | model against transistors, RX loss | at most 0.3 dB | no figure | | the model is not built yet |
 
 The zap does not clamp yet: the RX arm conducts within 3.6 ns but ANT rises to 12.4 to 14.6 V, and
-the detector lifts the RX gates below 20 dBm. At ss_cold a gate already rose 20 mV at the det
-bench's lowest step, so the threshold there (0.75 V) and its margin are ceilings. The model row
-has no figure because the model is not built yet. `doc/design_notes.rst` reads the zap device
-by device and explains both.
+the detector lifts the RX gates below 20 dBm. At ss_cold, and in four of the ten mismatch samples
+at ff_hot, a gate or the bus already rose 20 mV at the det bench's lowest step, so the threshold
+there (0.75 V) and its margin are ceilings. The model row has no figure because the model is not
+built yet. `doc/design_notes.rst` reads the zap device by device and explains both.
 
 ## Ports
 
