@@ -11,9 +11,9 @@ riesel-guard detector threshold
 * 0.25 us windows at the end of a step and extrapolates a node still moving geometrically to
 * its final value; where a bracketing step is neither flat nor converging, it takes the ANT
 * peak of the step below as the threshold (a low end) and says so.
-* A node that already rose 20 mV at or next to the lowest step gives that step's ANT peak as a
-* ceiling on the threshold. If a transient stops early, the post script keeps the steps already
-* completed.
+* A node that already rose 20 mV at or next to the lowest step makes the threshold a ceiling:
+* that step's ANT peak, or a lower crossing of another node. If a transient stops early, the post
+* script keeps the steps already completed.
 vdd vdd 0 {vdd}
 vfrequency frequency 0 0.9
 venvelope1 envelope1 0 pwl(0 1.58866 1500n 1.58866 1501n 2.00000 3000n 2.00000
