@@ -4,9 +4,9 @@ PYTHON ?= python3
 CONFIG ?= signoff/riesel_guard.toml
 CORNER ?= tt
 
-.PHONY: all tables sizing wells test signoff sim clean
+.PHONY: all tables sizing wells layout test signoff sim clean
 
-all: tables wells sizing
+all: tables wells sizing layout
 
 # Kit tables from ngspice, one file a corner; the committed copy in tables/ must match
 tables:
@@ -18,9 +18,19 @@ wells:
 	$(PYTHON) benches/wells.py > build/wells.inc
 	$(PYTHON) benches/wells.py --top detector --instance xstring > build/wells_string.inc
 
+# RX core layout and the schematic that LVS compares, both from ip/rx_core.spice
+layout:
+	$(PYTHON) layout/netlist.py --netlist ip/rx_core.spice --out build/layout/rx_core_lvs.spice
+	$(PYTHON) layout/rx_core.py --netlist ip/rx_core.spice --out build/layout/rx_core.gds
+
 # First-cut sizes from the committed tables
 sizing:
 	$(PYTHON) tools/sizing.py --tables tables
+
+# Zap bound of the RX arm per corner and candidate: a design print, left out of all
+.PHONY: bound
+bound:
+	$(PYTHON) tools/bound.py --tables tables --netlists ip
 
 test:
 	$(PYTHON) -m pytest -v tests

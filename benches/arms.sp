@@ -1,5 +1,6 @@
 riesel-guard switch arms one at a time
 * Each arm sits alone with its gate bus held from {vdd} or 0 through a select-like 10 kohm.
+* The arms' deep n-wells sit on {vdd}; the detector's feeds are left out.
 * Common-mode drive of both RF ends gives an arm's shunt capacitance to VSS.
 
 vdd vdd 0 {vdd}
@@ -7,13 +8,13 @@ von bon 0 {vdd}
 voff boff 0 0
 
 * On RX series stack, both ends driven together
-xrxs ra rb gra fa1 fa2 fa3 fa4 fa5 vdd 0 rx_series
+xrxs ra rb gra fa1 fa2 fa3 fa4 fa5 ua ma vdd 0 rx_series
 rgra bon gra 10k
 vra ra 0 dc 0 ac 1
 vrb rb 0 dc 0 ac 1
 
 * On RX series stack, through resistance
-xrxr rc 0 grc fc1 fc2 fc3 fc4 fc5 vdd 0 rx_series
+xrxr rc 0 grc fc1 fc2 fc3 fc4 fc5 uc mc vdd 0 rx_series
 rgrc bon grc 10k
 vrc rc 0 dc 0 ac 1
 

@@ -44,10 +44,16 @@ crxen rxen 0 100f
 xdut ant tx rx txen rxen vdd 0 riesel_guard
 
 * Spare string for its drop, fed with a forced current
-* Its supply floats so that no well carries the current; DH sinks the string's current.
+* Its supply and deep n-well float so that no well carries the current; its hold
+* node sits on a 0 V source, which sinks the string's current.
 istring 0 stringin dc 0
 vstring stringin string 0
-xstring string stap1 stap2 stap3 stap4 stap5 sdh sbias 0 detector
+xstring string stap1 stap2 stap3 stap4 stap5 stap6 stap7 stap8 stap9 stap10 sbias sdh sbias 0 detector
+rstap6 stap6 0 1g
+rstap7 stap7 0 1g
+rstap8 stap8 0 1g
+rstap9 stap9 0 1g
+rstap10 stap10 0 1g
 vsdh sdh 0 0
 rstap1 stap1 0 1g
 rstap2 stap2 0 1g
@@ -62,20 +68,20 @@ set num_threads=1
 * Measure the string at the threshold and the charging current
 alter istring dc = 2u
 op
-write det_string_2ua.raw v(string) v(xstring.h) i(vstring) v(stap1) v(stap2) v(stap3) v(stap4) v(stap5) v(sbias)
+write det_string_2ua.raw v(string) v(sdh) i(vstring) v(stap1) v(stap2) v(stap3) v(stap4) v(stap5) v(stap6) v(stap7) v(stap8) v(stap9) v(stap10) v(sbias)
 alter istring dc = 5m
 op
-write det_string_5ma.raw v(string) v(xstring.h) i(vstring) v(stap1) v(stap2) v(stap3) v(stap4) v(stap5) v(sbias)
+write det_string_5ma.raw v(string) v(sdh) i(vstring) v(stap1) v(stap2) v(stap3) v(stap4) v(stap5) v(stap6) v(stap7) v(stap8) v(stap9) v(stap10) v(sbias)
 alter istring dc = 0
 destroy all
 
 * Step the tone at 0.9 GHz, then at 1.8 GHz
-save v(ant) v(envelope) v(xdut.grx_series) v(xdut.f1) v(xdut.f2) v(xdut.f3) v(xdut.f4) v(xdut.f5) v(xdut.fh) v(xdut.xdetector.h)
+save v(ant) v(envelope) v(xdut.grx_series) v(xdut.xcore.f1) v(xdut.xcore.f2) v(xdut.xcore.f3) v(xdut.xcore.f4) v(xdut.xcore.f5) v(xdut.xcore.fh) v(xdut.xcore.hold)
 tran 30p 12u 0 30p
-write det_0g9.raw v(ant) v(envelope) v(xdut.grx_series) v(xdut.f1) v(xdut.f2) v(xdut.f3) v(xdut.f4) v(xdut.f5) v(xdut.fh) v(xdut.xdetector.h)
+write det_0g9.raw v(ant) v(envelope) v(xdut.grx_series) v(xdut.xcore.f1) v(xdut.xcore.f2) v(xdut.xcore.f3) v(xdut.xcore.f4) v(xdut.xcore.f5) v(xdut.xcore.fh) v(xdut.xcore.hold)
 destroy all
 alter vfrequency dc = 1.8
 tran 30p 9.6u 0 30p
-write det_1g8.raw v(ant) v(envelope) v(xdut.grx_series) v(xdut.f1) v(xdut.f2) v(xdut.f3) v(xdut.f4) v(xdut.f5) v(xdut.fh) v(xdut.xdetector.h)
+write det_1g8.raw v(ant) v(envelope) v(xdut.grx_series) v(xdut.xcore.f1) v(xdut.xcore.f2) v(xdut.xcore.f3) v(xdut.xcore.f4) v(xdut.xcore.f5) v(xdut.xcore.fh) v(xdut.xcore.hold)
 .endc
 .end

@@ -32,12 +32,13 @@ REACH = 15e-3
 NEAR = 5e-3
 
 NODES = {
+    "h": "v(xdut.xcore.hold)",
     "bus": "v(xdut.grx_series)",
-    "f1": "v(xdut.f1)",
-    "f2": "v(xdut.f2)",
-    "f3": "v(xdut.f3)",
-    "f4": "v(xdut.f4)",
-    "f5": "v(xdut.f5)",
+    "f1": "v(xdut.xcore.f1)",
+    "f2": "v(xdut.xcore.f2)",
+    "f3": "v(xdut.xcore.f3)",
+    "f4": "v(xdut.xcore.f4)",
+    "f5": "v(xdut.xcore.f5)",
 }
 ANT = "v(ant)"
 ENVELOPE = "v(envelope)"
@@ -194,12 +195,12 @@ def string_drop(path, current):
     """Drop from the spare string's top to its hold node at a forced current."""
     run = raw.read(path)
     top = float(run["v(string)"][0])
-    hold = float(run["v(xstring.h)"][0])
+    hold = float(run["v(sdh)"][0])
     if abs(float(run["i(vstring)"][0]) / current - 1) > 1e-6:
         raise MeasureError(f"{path.name}: the forced current is not {current:g} A")
 
     # Check that the taps and the well bias take almost none of it
-    stray = sum(abs(float(run[f"v(stap{index})"][0])) for index in range(1, 6)) / 1e9
+    stray = sum(abs(float(run[f"v(stap{index})"][0])) for index in range(1, 11)) / 1e9
     stray += abs(float(run["v(sbias)"][0])) / 1e9
     if stray > STRAY * current:
         raise MeasureError(f"{path.name}: {stray:g} A leaves the string before its hold node")

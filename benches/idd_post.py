@@ -8,8 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import raw, rf  # noqa: E402
 
-# Last microsecond of each 3 us state
-WINDOWS = {"tx": (2e-6, 3e-6), "rx": (5e-6, 6e-6), "iso": (8e-6, 9e-6)}
+# Last microsecond of each 12 us state
+WINDOWS = {"tx": (11e-6, 12e-6), "rx": (23e-6, 24e-6), "iso": (35e-6, 36e-6)}
 
 
 def main():

@@ -1,27 +1,27 @@
 * TX series stack
-.subckt tx_series ANT TX G VDD VSS
+.subckt tx_series ANT TX G DNW VSS
 
 * 0.5 mm: 6.4 ohm stack at ss_hot, small off load on ANT
 xm1 ANT g1 n1 b1 sky130_fd_pr__nfet_01v8 w=100 nf=20 l=0.15 ad=14.5 as=15.95 pd=5.8 ps=16.38 m=5
-xrg1 G g1 VSS sky130_fd_pr__res_high_po w=0.35 l=215.4
-xrb1 b1 n1 VSS sky130_fd_pr__res_high_po w=0.35 l=53.8
-xpw1 b1 dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=275 perim=66
+xrg1 G g1 DNW sky130_fd_pr__res_high_po w=0.35 l=1004
+xrb1 b1 n1 DNW sky130_fd_pr__res_high_po w=0.35 l=53.8
+xpw1 b1 DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=275 perim=66
 
 * three deep: under 1.5 V a pair while a zap conducts
 xm2 n1 g2 n2 b2 sky130_fd_pr__nfet_01v8 w=100 nf=20 l=0.15 ad=14.5 as=15.95 pd=5.8 ps=16.38 m=5
-xrg2 G g2 VSS sky130_fd_pr__res_high_po w=0.35 l=215.4
-xrb2 b2 n2 VSS sky130_fd_pr__res_high_po w=0.35 l=53.8
-xpw2 b2 dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=275 perim=66
+xrg2 G g2 DNW sky130_fd_pr__res_high_po w=0.35 l=1004
+xrb2 b2 n2 DNW sky130_fd_pr__res_high_po w=0.35 l=53.8
+xpw2 b2 DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=275 perim=66
 
-* 200 kohm R_G holds the gates through the 100 ns zap
+* 1 Mohm R_G holds the gates near their midpoints through the zap
 xm3 n2 g3 TX b3 sky130_fd_pr__nfet_01v8 w=100 nf=20 l=0.15 ad=14.5 as=15.95 pd=5.8 ps=16.38 m=5
-xrg3 G g3 VSS sky130_fd_pr__res_high_po w=0.35 l=215.4
-xrb3 b3 TX VSS sky130_fd_pr__res_high_po w=0.35 l=53.8
-xpw3 b3 dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=275 perim=66
+xrg3 G g3 DNW sky130_fd_pr__res_high_po w=0.35 l=1004
+xrb3 b3 TX DNW sky130_fd_pr__res_high_po w=0.35 l=53.8
+xpw3 b3 DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=275 perim=66
 
-* deep n-well, floating at RF
-xsub VSS dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=1609 perim=160
-xrdnw VDD dnw VSS sky130_fd_pr__res_high_po w=0.35 l=538.5
+* Deep n-well to substrate; the detector biases it
+* In a zap the top source sits near 2/3 of ANT, so this well follows the RX stack's.
+xsub VSS DNW sky130_fd_pr__model__parasitic__diode_ps2dn area=1609 perim=160
 
 * estimated wire
 cwant ANT VSS 10f

@@ -52,14 +52,15 @@ def staircase(setting, peaks, rises, lag=0.0, ramp=0.0, settling=0.2e-6):
     bus[0] = QUIESCENT
     vectors = {"time": time, "v(ant)": ant, "v(envelope)": envelope, "v(xdut.grx_series)": bus}
     for gate in ("f1", "f2", "f3", "f4", "f5"):
-        vectors[f"v(xdut.{gate})"] = np.full_like(time, QUIESCENT)
+        vectors[f"v(xdut.xcore.{gate})"] = np.full_like(time, QUIESCENT)
+    vectors["v(xdut.xcore.hold)"] = np.full_like(time, QUIESCENT)
     return vectors
 
 
 def string_run(path, current, top, hold, stray=0.0):
-    vectors = {"frequency": [0.0], "v(string)": [top], "v(xstring.h)": [hold],
+    vectors = {"frequency": [0.0], "v(string)": [top], "v(sdh)": [hold],
                "i(vstring)": [current], "v(sbias)": [stray * 1e9]}
-    for index in range(1, 6):
+    for index in range(1, 11):
         vectors[f"v(stap{index})"] = [0.0]
     write_raw(path, vectors)
 
@@ -139,7 +140,7 @@ def test_unsettled_gate_below_the_crossing_gives_its_low_end(capsys):
     time = vectors["time"]
     index = np.minimum((time / setting["step"] * (1 - 1e-12)).astype(int), len(PEAKS) - 1)
     within = time - index * setting["step"]
-    vectors["v(xdut.f1)"] = QUIESCENT + np.where(index >= 4, 0.02e6 * within, 0.0)
+    vectors["v(xdut.xcore.f1)"] = QUIESCENT + np.where(index >= 4, 0.02e6 * within, 0.0)
     steps = det_post.measure_steps(_plot(vectors), setting["frequency"], det_post.LEVELS_DBM,
                                    setting["step"])
     assert det_post.threshold(steps) == (pytest.approx(PEAKS[3], rel=1e-3), None)

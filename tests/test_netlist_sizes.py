@@ -10,8 +10,10 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ["tx_series", "tx_shunt", "rx_series", "rx_shunt", "detector", "seldrv"]
-SWITCHES = ["tx_series", "tx_shunt", "rx_series", "rx_shunt"]
+# The RX core (ip/rx_core.spice) is sized with tools/bound.py and the esd bench, not here
+CELLS = ["tx_series", "tx_shunt", "seldrv"]
+SWITCHES = ["tx_series", "tx_shunt"]
+RX_CORE = "rx_core.spice"
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 RESISTOR = "sky130_fd_pr__res_high_po"
@@ -57,8 +59,8 @@ class Instance:
 
 
 class Cell:
-    def __init__(self, name, ports):
-        self.name, self.ports, self.instances, self.wires = name, ports, [], []
+    def __init__(self, name, ports, path):
+        self.name, self.ports, self.path, self.instances, self.wires = name, ports, path, [], []
 
     def net(self, node):
         """Node name after merging nodes joined by plain wire resistors."""
@@ -79,7 +81,11 @@ class Cell:
 
 
 def read_cells(folder):
-    """Read every .subckt of folder/*.spice: instance lines, m counts and parameters."""
+    """Read every .subckt of folder/*.spice: instance lines, m counts and parameters.
+
+    A file may hold several subcircuits. Instances of models outside SIZED (kit spirals, wells,
+    other subcircuits) are read but never sized.
+    """
     cells = {}
     for path in sorted(Path(folder).glob("*.spice")):
         lines = []
@@ -94,7 +100,7 @@ def read_cells(folder):
             line = re.sub(r"\s*=\s*", "=", line)
             tokens = line.split()
             if tokens[0] == ".subckt":
-                cell = Cell(tokens[1], tokens[2:])
+                cell = Cell(tokens[1], tokens[2:], path)
                 cells[cell.name] = cell
             elif tokens[0] == ".ends":
                 cell = None
@@ -112,8 +118,23 @@ def kit_units():
     return table["res_high_po"]["sheet_ohm_sq"], table["cap_mim_m3_1"]["ff_per_um2"]
 
 
+def kit_fits():
+    """res_high_po fit at tt by drawn width: (end ohm, ohm per um)."""
+    table = json.loads((ROOT / "tables" / "kit_tt.json").read_text())
+    return {entry["w_um"]: (entry["end_ohm"], entry["ohm_per_um"]) for entry in table["res_high_po"]["widths"]}
+
+
 def kohm(instance, sheet):
     return sheet * instance.get("l") / instance.get("w") / instance.get("m", 1) / 1e3
+
+
+def kohm_fit(instance, fits):
+    """Resistance by the kit fit at the drawn width, ends included; a string if no fit has that width."""
+    drawn = instance.get("w")
+    for fit_width, (end, per_um) in fits.items():
+        if abs(fit_width - drawn) < 1e-6:
+            return (end + per_um * instance.get("l")) / instance.get("m", 1) / 1e3
+    return f"w={drawn:g} has no fit"
 
 
 def femtofarads(instance, area):
@@ -145,32 +166,6 @@ def switch_sizes(cell, sheet, area):
     return sizes
 
 
-def detector_sizes(cell, sheet, area):
-    net = cell.net
-    ports = {net(port) for port in cell.ports}
-    diodes = [d for d in cell.of(NFET) if net(d.nodes[0]) == net(d.nodes[1])]
-    string, node = [], cell.ports[0]
-    while True:
-        step = [d for d in diodes if net(d.nodes[0]) == net(node) and net(d.nodes[2]) not in ports
-                and d not in string]
-        if len(step) != 1:
-            break
-        string.append(step[0])
-        node = step[0].nodes[2]
-    hold = node
-    isolating = [d for d in diodes if net(d.nodes[2]) in ports]
-    return {
-        "detector.string_length": [(f"diodes from {cell.ports[0]} to {hold}", len(string), string)],
-        "detector.string_width": [(d.name, width(d), [d]) for d in string],
-        "detector.isolating_diodes": [("diodes into the gate ports", len(isolating), isolating)],
-        "detector.isolating_width": [(d.name, width(d), [d]) for d in isolating],
-        "detector.hold_capacitor": [(c.name, femtofarads(c, area), [c]) for c in cell.on(MIM, hold)],
-        "detector.hold_resistor": [(r.name, kohm(r, sheet), [r]) for r in cell.on(RESISTOR, hold)
-                                   if net("vdd") not in {net(n) for n in r.nodes[:2]}],
-        "detector.dnw_resistor": [(r.name, kohm(r, sheet), [r]) for r in cell.on(RESISTOR, "vdd")],
-    }
-
-
 def seldrv_sizes(cell, sheet, area):
     source = cell.ports[0]
     first = [d for d in cell.of(NFET) + cell.of(PFET) if cell.net(d.nodes[1]) == cell.net(source)]
@@ -193,7 +188,6 @@ def netlist_sizes(folder):
     sizes = {}
     for name in SWITCHES:
         sizes.update(switch_sizes(cells[name], sheet, area))
-    sizes.update(detector_sizes(cells["detector"], sheet, area))
     sizes.update(seldrv_sizes(cells["seldrv"], sheet, area))
     return cells, sizes
 
@@ -208,7 +202,7 @@ def script_sizes():
     if result.returncode != 0:
         raise AssertionError(f"tools/sizing.py failed: {result.stderr.strip()}")
     report = json.loads(result.stdout)
-    return report["unit"], {row["key"]: row for row in report["rows"] if row["key"]}
+    return report["unit"], {row["key"]: row for row in report["rows"] if row["key"]}, report["rows"]
 
 
 def agrees(expected, value, unit):
@@ -223,8 +217,9 @@ def agrees(expected, value, unit):
 
 def compare(folder):
     """Compare every netlist size with the script's; return the mismatches and the unchecked devices."""
-    unit, rows = script_sizes()
+    unit, rows, _ = script_sizes()
     cells, sizes = netlist_sizes(folder)
+    fits = kit_fits()
     mismatches, checked = [], set()
 
     # Check the unit device of every switch transistor
@@ -253,6 +248,9 @@ def compare(folder):
             mismatches.append(f"{key}: no device found in the netlist")
         for label, value, instances in sizes[key]:
             checked.update(instance.label for instance in instances)
+            # Measure a resistor the script drew to the fit by the same fit
+            if row.get("fit_w_um") and len(instances) == 1 and not isinstance(value, str):
+                value = kohm_fit(instances[0], fits)
             ok = agrees(row["value"], value, row["unit"])
             shown = value if isinstance(value, str) else f"{value:.4g}"
             log(f"{key} {label}: netlist {shown} {row['unit']}, script {row['value']:.4g}: "
@@ -277,9 +275,10 @@ def test_every_sized_device_is_checked():
 
 
 def change(folder, cell, pick, param, scale):
-    """Scale one parameter of the first instance that pick selects in folder/cell.spice."""
-    path = folder / f"{cell}.spice"
-    instance = next(i for i in read_cells(folder)[cell].instances if pick(i))
+    """Scale one parameter of the first instance that pick selects in the file that holds cell."""
+    found = read_cells(folder)[cell]
+    path = found.path
+    instance = next(i for i in found.instances if pick(i))
     lines = path.read_text().splitlines()
     for index, line in enumerate(lines):
         if line.lower().split()[:1] == [instance.name]:
@@ -295,19 +294,19 @@ def change(folder, cell, pick, param, scale):
 
 
 CHANGES = [
-    ("rx_series", lambda i: i.model == NFET, "m", "+1", "rx_series.units"),
+    ("tx_series", lambda i: i.model == NFET, "m", "+1", "tx_series.units"),
     ("tx_shunt", lambda i: i.model == NFET, "m", "+1", "tx_shunt.units"),
-    ("tx_series", lambda i: i.model == RESISTOR and "vdd" not in i.nodes, "l", 1.05, "tx_series."),
-    ("rx_shunt", lambda i: i.model == RESISTOR and "vdd" in i.nodes, "l", 1.05, "rx_shunt.dnw_resistor"),
+    ("tx_series", lambda i: i.model == RESISTOR and "vdd" not in i.nodes, "l", 1.05, "tx_series.gate_resistor"),
+    ("tx_shunt", lambda i: i.model == RESISTOR and "vdd" in i.nodes, "l", 1.05, "tx_shunt.dnw_resistor"),
     ("tx_shunt", lambda i: i.model == MIM, "w", 1.05, "tx_shunt.feed_forward_1"),
-    ("detector", lambda i: i.model == MIM, "l", 1.05, "detector.hold_capacitor"),
-    ("detector", lambda i: i.model == NFET, "m", "+1", "detector.string_width"),
+    ("seldrv", lambda i: i.model == MIM, "l", 1.05, "seldrv.bus_capacitor"),
+    ("seldrv", lambda i: i.model == NFET, "m", "+1", "seldrv.input_n_width"),
     ("seldrv", lambda i: i.model == RESISTOR, "l", 0.95, "seldrv.select_resistor"),
     ("seldrv", lambda i: i.model == PFET, "w", 1.5, "seldrv.input_p_width"),
 ]
 
 
-@pytest.mark.parametrize("cell, pick, param, scale, key", CHANGES, ids=[f"{c[0]}-{c[2]}" for c in CHANGES])
+@pytest.mark.parametrize("cell, pick, param, scale, key", CHANGES, ids=[f"{c[4]}-{c[2]}" for c in CHANGES])
 def test_a_changed_netlist_value_fails(tmp_path, cell, pick, param, scale, key):
     for path in (ROOT / "ip").glob("*.spice"):
         shutil.copy(path, tmp_path / path.name)
@@ -335,6 +334,45 @@ def test_reader_known_answers(tmp_path):
     assert number("2m") == pytest.approx(2e-3)
     with pytest.raises(ValueError):
         number("ten")
+
+
+def test_reader_takes_several_cells_a_file(tmp_path):
+    (tmp_path / "pair.spice").write_text(
+        "* pair\n.subckt first A VSS\nxspiral A cold centre VSS sky130_fd_pr__ind_05_125\n"
+        "xr cold VSS VSS sky130_fd_pr__res_high_po w=0.35 l=10\n.ends first\n\n"
+        ".subckt second A B VSS\nxinner A VSS first\nxc A B sky130_fd_pr__cap_mim_m3_1 w=2 l=3\n.ends second\n")
+    cells = read_cells(tmp_path)
+    assert sorted(cells) == ["first", "second"]
+    assert all(cell.path == tmp_path / "pair.spice" for cell in cells.values())
+    spiral, resistor = cells["first"].instances
+    assert spiral.model == "sky130_fd_pr__ind_05_125" and spiral.model not in SIZED
+    assert cells["first"].of(RESISTOR) == [resistor]
+    assert [i.model for i in cells["second"].instances] == ["first", MIM]
+
+
+def test_fit_known_answers(tmp_path):
+    (tmp_path / "cell.spice").write_text(
+        "* cell\n.subckt cell A B\nxa A B B sky130_fd_pr__res_high_po w=1.41 l=3.5\n"
+        "xb A B B sky130_fd_pr__res_high_po w=1.41 l=3.5 m=2\nxc A B B sky130_fd_pr__res_high_po w=0.69 l=3.5\n"
+        ".ends cell\n")
+    first, second, third = read_cells(tmp_path)["cell"].instances
+    fits = {0.35: (1000.0, 1000.0), 1.41: (300.0, 200.0)}
+    assert kohm_fit(first, fits) == pytest.approx(1.0)
+    assert kohm_fit(second, fits) == pytest.approx(0.5)
+    assert isinstance(kohm_fit(third, fits), str)
+    assert not agrees(1.0, kohm_fit(third, fits), "kohm")
+
+
+def test_script_no_longer_sizes_the_rx_core():
+    _, _, rows = script_sizes()
+    core = sorted(name for name, cell in read_cells(ROOT / "ip").items() if cell.path.name == RX_CORE)
+    log(f"cells of {RX_CORE}: {', '.join(core)}")
+    assert {"rx_series", "rx_shunt", "detector"} <= set(core)
+    claimed = [row["key"] for row in rows if row["key"] and row["key"].split(".")[0] in core]
+    assert not claimed, f"tools/sizing.py still sizes {', '.join(claimed)}"
+    history = [row for row in rows if row["kind"].startswith("history")]
+    assert history and all(row["key"] is None for row in history)
+    assert all(row["kind"].startswith("history") for row in rows if row["block"] in core)
 
 
 def test_agreement_bounds():

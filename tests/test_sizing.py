@@ -135,6 +135,23 @@ def test_resistor_drawing_known_answers():
         sizing.resistance_fit(table, 0.69, 50.0)
 
 
+def test_resistor_drawing_by_the_fit():
+    # 300 ohm of ends and 200 ohm/um at w=1.41: 1 kohm is 3.5 um long
+    table = {"res_high_po": {"sheet_ohm_sq": 350.0,
+                             "widths": [{"w_um": 1.41, "ohm_per_um": 200.0, "end_ohm": 300.0}]}}
+    assert sizing.resistor_length_fit(table, 1e3, 1.41) == pytest.approx(3.5)
+    with pytest.raises(sizing.SizingError):
+        sizing.resistor_length_fit(table, 1e3, 0.35)
+    with pytest.raises(sizing.SizingError):
+        sizing.resistor_length_fit(table, 350.0, 1.41)
+    report = sizing.Report()
+    report.resistor(table, "seldrv", "R_sel", "seldrv.select_resistor", 1e3, "rule")
+    row = report.rows[0]
+    assert row["value"] == pytest.approx(1.0)
+    assert row["fit_w_um"] == pytest.approx(1.41)
+    assert "w=1.41 l=3.5 " in row["rule"]
+
+
 def test_mim_drawing_known_answers():
     table = {"cap_mim_m3_1": {"ff_per_um2": 2.0, "dw_um": 0.15}}
     assert sizing.mim_side(table, 395e-15) == pytest.approx(14.1)

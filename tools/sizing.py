@@ -2,6 +2,7 @@
 # First-cut sizes from the kit tables
 
 import argparse
+import contextlib
 import json
 import math
 import sys
@@ -32,6 +33,7 @@ UNIT_L = 0.15
 # Gate and body resistors
 FLOAT_PRODUCT = 30.0
 GATE_CHARGE_TAU_PER_EDGE = 1 / 3
+TX_GATE_HOLD_TAU = 1e-6
 
 # Losses (dB)
 NF_LIMIT_DB = 1.6
@@ -74,7 +76,7 @@ DIODE_FORWARD_V = 0.4
 
 # Select drive
 BUS_RIPPLE_V = 0.2
-MODE_SETTLE_TAU = 0.4e-6
+BUS_TAU_MAX = 0.1e-6
 DRIVER_N_W = 1.0
 DRIVER_FANOUT = 2
 DRIVER_P_TO_N = 2
@@ -82,25 +84,34 @@ DRIVER_P_TO_N = 2
 # Resistor and MIM drawing
 RESISTOR_W = 0.35
 RESISTOR_L_STEP = 0.1
+RESISTOR_FIT_L_STEP = 0.01
 MIM_SIDE_STEP = 0.1
+
+# Rebuilt RX arm as the select drive sees it (ip/rx_core.spice)
+# Feed MIMs and gates behind the RX series gate resistors, at the ss corners
+RX_SERIES_BUS_C = 130e-12
 
 # Choices set in simulation
 # Each overrides or picks inside the rule printed beside it; the benches are the judge.
+# The rx_ and detector entries are the first-cut RX arm's, printed only as history.
 TX_SHUNT_DEPTH = 6
+TX_SERIES_DEPTH = 3
 TX_SERIES_WIDTH = 500.0
 TX_SHUNT_WIDTH = 300.0
-GATE_RESISTOR = {"rx_shunt": 50e3, "tx_series": 200e3, "tx_shunt": 100e3}
+GATE_RESISTOR = {"rx_shunt": 50e3, "tx_series": 1e6, "tx_shunt": 100e3}
 BODY_RESISTOR = {"rx_series": 50e3, "rx_shunt": 50e3, "tx_series": 50e3, "tx_shunt": 50e3}
 FEED_FORWARD = {
     "rx_series": [940e-15, 433e-15, 121e-15, 0.0, 87e-15],
     "tx_shunt": [395e-15, 226e-15, 109e-15, 29e-15, 0.0, 19e-15],
 }
-DNW_RESISTOR = {"rx_series": 500e3, "rx_shunt": 500e3, "tx_series": 500e3, "tx_shunt": 500e3,
-                "detector": 167e3}
+DNW_RESISTOR = {"rx_series": 500e3, "rx_shunt": 500e3, "tx_shunt": 500e3, "detector": 167e3}
 HOLD_CAPACITOR = 10e-12
 HOLD_RESISTOR = 170e3
 BUS_CAPACITOR = 4e-12
-SELECT_RESISTOR = 16.7e3
+SELECT_RESISTOR = 1e3
+
+# Drawn to the kit table's fit at this width, ends included; the others to the nominal sheet
+FIT_WIDTH = {"tx_series.gate_resistor": 0.35, "seldrv.select_resistor": 1.41}
 
 
 class SizingError(RuntimeError):
@@ -262,6 +273,22 @@ def resistor_length(table, target, width=RESISTOR_W):
     return max(round(round(length / RESISTOR_L_STEP) * RESISTOR_L_STEP, 3), 0.5)
 
 
+def resistor_length_fit(table, target, width):
+    """Drawn length of a res_high_po whose resistance by the table's fit, ends included, is target."""
+    for entry in table["res_high_po"]["widths"]:
+        if abs(entry["w_um"] - width) < 1e-6:
+            length = (target - entry["end_ohm"]) / entry["ohm_per_um"]
+            if length < 0.5:
+                raise SizingError(f"{target:g} ohm needs under 0.5 um of res_high_po at w={width:g}")
+            return round(round(length / RESISTOR_FIT_L_STEP) * RESISTOR_FIT_L_STEP, 3)
+    raise SizingError(f"no res_high_po width {width} in the table")
+
+
+def ohms(value):
+    """A resistance in kohm, or in Mohm from 1 Mohm up."""
+    return f"{value / 1e6:.3g} Mohm" if value >= 1e6 else f"{value / 1e3:.3g} kohm"
+
+
 def mim_side(table, capacitance, whole=False):
     """Side of a square cap_mim_m3_1 at the table's area capacitance.
 
@@ -290,24 +317,54 @@ def well_capacitance(table, count):
 class Report:
     def __init__(self):
         self.rows = []
+        self.history = False
+
+    @contextlib.contextmanager
+    def first_cut(self):
+        """Mark the rows added inside as first-cut history, which no netlist carries."""
+        self.history = True
+        try:
+            yield
+        finally:
+            self.history = False
+
+    def add(self, row):
+        if self.history:
+            row.update(key=None, kind="history" if row["kind"] == "size" else f"history {row['kind']}")
+        self.rows.append(row)
 
     def size(self, block, name, value, unit, rule, key=None):
-        self.rows.append({"block": block, "size": name, "value": value, "unit": unit, "rule": rule,
-                          "key": key, "kind": "size"})
+        self.add({"block": block, "size": name, "value": value, "unit": unit, "rule": rule,
+                  "key": key, "kind": "size"})
 
     def conflict(self, block, name, options, choice):
         text = "; ".join(f"{label}: {value}" for label, value in options)
-        self.rows.append({"block": block, "size": name, "value": "", "unit": "",
-                          "rule": f"CONFLICT {text}; chosen: {choice}", "key": None, "kind": "conflict"})
+        label = "first-cut CONFLICT" if self.history else "CONFLICT"
+        self.add({"block": block, "size": name, "value": "", "unit": "",
+                  "rule": f"{label} {text}; chosen: {choice}", "key": None, "kind": "conflict"})
 
     def resistor(self, table, block, name, key, target, rule):
-        """Draw a res_high_po for target ohms and print its resistance at the table's corner."""
-        length = resistor_length(table, target)
-        drawn = resistance(table, RESISTOR_W, length)
-        fit = resistance_fit(table, RESISTOR_W, length)
-        self.size(block, name, drawn / 1e3, "kohm",
-                  f"{rule}; res_high_po w={RESISTOR_W:g} l={length:g} "
-                  f"({fit / 1e3:.1f} kohm by the {RESISTOR_W:g} um fit)", key)
+        """Draw a res_high_po for target ohms and print its resistance at the table's corner.
+
+        A key in FIT_WIDTH is drawn at that width to the table's fit and prints the fit's
+        resistance; the others are drawn at RESISTOR_W to the nominal sheet.
+        """
+        width = FIT_WIDTH.get(key)
+        if width is None:
+            length = resistor_length(table, target)
+            drawn = resistance(table, RESISTOR_W, length)
+            fit = resistance_fit(table, RESISTOR_W, length)
+            self.size(block, name, drawn / 1e3, "kohm",
+                      f"{rule}; res_high_po w={RESISTOR_W:g} l={length:g} "
+                      f"({fit / 1e3:.1f} kohm by the {RESISTOR_W:g} um fit)", key)
+            return length
+        length = resistor_length_fit(table, target, width)
+        fit = resistance_fit(table, width, length)
+        sheet = resistance(table, width, length)
+        self.size(block, name, fit / 1e3, "kohm",
+                  f"{rule}; res_high_po w={width:g} l={length:g} by the {width:g} um fit, ends included "
+                  f"({sheet / 1e3:.4g} kohm at the nominal sheet)", key)
+        self.rows[-1]["fit_w_um"] = width
         return length
 
     def mim(self, table, block, name, key, target, rule, whole=False):
@@ -323,11 +380,19 @@ class Report:
         return side
 
     def print(self):
-        print(f"{'block':<10} {'size':<22} {'value':>12} {'unit':<6} rule")
-        for row in self.rows:
-            value = row["value"]
-            shown = f"{value:.4g}" if isinstance(value, float) else str(value)
-            print(f"{row['block']:<10} {row['size']:<22} {shown:>12} {row['unit']:<6} {row['rule']}")
+        header = f"{'block':<10} {'size':<22} {'value':>12} {'unit':<6} rule"
+        current = [row for row in self.rows if not row["kind"].startswith("history")]
+        history = [row for row in self.rows if row["kind"].startswith("history")]
+        print(header)
+        for row in current:
+            print_row(row)
+        if history:
+            print()
+            print("First-cut RX arm, history: the rebuilt RX core (ip/rx_core.spice), sized with tools/bound.py "
+                  "and the esd bench, supersedes these rows, and no netlist carries them.")
+            print(header)
+            for row in history:
+                print_row(row)
 
     def json(self, tables_folder):
         # Write a value that cannot be reached (inf) as null
@@ -338,10 +403,229 @@ class Report:
                 "rows": rows}
 
 
+def print_row(row):
+    value = row["value"]
+    shown = f"{value:.4g}" if isinstance(value, float) else str(value)
+    print(f"{row['block']:<10} {row['size']:<22} {shown:>12} {row['unit']:<6} {row['rule']}")
+
+
+def gate_capacitances(tables):
+    """Least off, largest on and least on gate capacitance per um over the corners."""
+    _, cg_off = worst({c: t["terminal_off_ff_per_um"]["gg"] * 1e-15 for c, t in tables.items()}, pick=min)
+    _, cg_on = worst({c: t["terminal_on_ff_per_um"]["gg"] * 1e-15 for c, t in tables.items()})
+    _, cg_on_least = worst({c: t["terminal_on_ff_per_um"]["gg"] * 1e-15 for c, t in tables.items()}, pick=min)
+    return cg_off, cg_on, cg_on_least
+
+
+def body_capacitance(tables):
+    """Least body capacitance per um over the corners."""
+    return worst({c: (t["terminal_off_ff_per_um"]["db"] + t["terminal_off_ff_per_um"]["sb"]
+                      + t["terminal_off_ff_per_um"]["gb"]) * 1e-15 for c, t in tables.items()}, pick=min)[1]
+
+
+def body_resistor(report, tables, block, width):
+    """Print the body resistor of one stack against its floating and following rules."""
+    body = body_capacitance(tables) * width
+    omega = 2 * math.pi * F_LOW
+    r_float = FLOAT_PRODUCT / (omega * body)
+    r_follow = ZAP_PULSE * BODY_TAU_PER_PULSE / body
+    rule = nice_down(min(max(r_float, 10e3), r_follow)) if r_float <= r_follow else nice(r_float)
+    chosen = BODY_RESISTOR[block]
+    note = "" if abs(chosen - rule) <= 0.02 * rule else ", set in simulation"
+    report.conflict(block, "R_B", [(f"w R_B C_body >= {FLOAT_PRODUCT:.0f}", f">= {r_float / 1e3:.2f} kohm"),
+                                   ("body follows its source in 1/5 of the pulse",
+                                    f"<= {r_follow / 1e3:.1f} kohm")],
+                    f"{chosen / 1e3:.0f} kohm{note}")
+    report.resistor(tables["tt"], block, "R_B", f"{block}.body_resistor", chosen, "to its own source")
+
+
+def feed_forward(report, tables, block, width, depth):
+    """Print the graded and the chosen feed-forward MIMs of one stack and its top share."""
+    tt, ff_hot = tables["tt"], tables["ff_hot"]
+    notes = {("rx_series", 5): "the on RX shunt lifts this share",
+             ("tx_shunt", 6): "to VSS, across the grounded device"}
+    chosen = FEED_FORWARD[block]
+    if len(chosen) != depth:
+        raise SizingError(f"{block}: {len(chosen)} feed-forward capacitors for {depth} devices")
+    drawn = [mim_capacitance(tt, mim_side(tt, value)) if value > 0 else 0.0 for value in chosen]
+    c_ds = ff_hot["off"]["c_ds_ff_per_um"][0] * 1e-15 * width
+    c_node = (ff_hot["off"]["c_d_vss_ff_per_um"][0] + ff_hot["off"]["c_s_vss_ff_per_um"][0]) * 1e-15 * width
+    graded = graded_feed_forward(depth, c_node)
+    report.conflict(block, "C_ff", [
+        (f"graded for equal shares with node C {c_node * 1e15:.1f} fF (ff_hot)",
+         "/".join(f"{value * 1e15:.0f}" for value in graded) + " fF")],
+        "/".join(f"{value * 1e15:.0f}" for value in chosen) + " fF, set in simulation")
+    for k, value in enumerate(chosen, start=1):
+        note = notes.get((block, k), "set in simulation" if value > 0 else "none needed")
+        report.mim(tt, block, f"C_ff across device {k}", f"{block}.feed_forward_{k}", value, note)
+    bare = stack_shares([c_ds] * depth, [c_node] * depth, [0.0] * depth)
+    lumped = stack_shares([c_ds] * depth, [c_node] * depth, drawn)
+    report.size(block, "top share without C_ff", float(bare[0]), "",
+                f"lumped ladder at ff_hot; with the drawn C_ff {float(lumped[0]):.3f}, largest "
+                f"{float(max(lumped)):.3f}; limit {SHARE_MAX}; the share bench is the judge")
+    return drawn
+
+
+def dnw_resistor(report, tables, block, count, extra=None):
+    """Print the deep n-well resistor of a block of count unit devices; extra adds a lower bound."""
+    omega = 2 * math.pi * F_LOW
+    dnw_c = worst({c: well_capacitance(t, count) for c, t in tables.items()}, pick=min)[1]
+    r_float = FLOAT_PRODUCT / (omega * dnw_c)
+    options = [(f"floats at RF, w R C_dnw >= {FLOAT_PRODUCT:.0f}", f">= {r_float / 1e3:.1f} kohm")]
+    rule = r_float
+    if extra:
+        label, bound = extra
+        options.append((label, f">= {bound / 1e6:.2f} Mohm"))
+        rule = max(rule, bound)
+    chosen = DNW_RESISTOR[block]
+    if chosen < rule:
+        report.conflict(block, "deep n-well R", options, f"{chosen / 1e3:.0f} kohm, set in simulation")
+    report.resistor(tables["tt"], block, "deep n-well R", f"{block}.dnw_resistor", chosen,
+                    "; ".join(f"{label} needs {value}" for label, value in options) + "; to VDD")
+
+
 def size(tables):
     report = Report()
     tt, ff_hot = tables["tt"], tables["ff_hot"]
+    omega = 2 * math.pi * F_LOW
+
+    # Keep the first-cut RX arm as history
+    with report.first_cut():
+        first = first_cut_rx(tables, report)
+
+    # TX shunt depth from the swing
+    vt_ff = ff_hot["threshold_constant_current_v"]
+    depth_share = math.ceil(1 / SHARE_MAX - 1e-9)
+    txsh_rule = max(depth_share, math.ceil(TX_PEAK_V / (OFF_HOLD_THRESHOLDS * vt_ff)))
+    txsh_depth = TX_SHUNT_DEPTH
+    if txsh_depth != txsh_rule:
+        report.conflict("tx_shunt", "depth", [(f"share <= {SHARE_MAX} and 2 Vt a device", f"{txsh_rule}")],
+                        f"{txsh_depth}, set in simulation")
+    report.size("tx_shunt", "depth", txsh_depth, "",
+                f"{1 / txsh_depth:.2f} of the {TX_PEAK_V:.2f} V TX peak a device", "tx_shunt.depth")
+
+    # TX series depth from the zap
+    txs_first = max(TX_SERIES_DEPTH_MIN, math.ceil(first["plateau"] / TX_SERIES_ZAP_PAIR_V - 1e-9))
+    txs_rule = max(TX_SERIES_DEPTH_MIN, math.ceil(ANT_MAX_V / TX_SERIES_ZAP_PAIR_V - 1e-9))
+    txs_depth = TX_SERIES_DEPTH
+    if txs_depth != txs_rule:
+        report.conflict("tx_series", "depth", [
+            (f"ANT up to the {ANT_MAX_V} V zap limit of the rebuilt RX arm over pairs under "
+             f"{TX_SERIES_ZAP_PAIR_V} V", f"{txs_rule}")],
+            f"{txs_depth}, kept from the first cut; {ANT_MAX_V / txs_depth:.1f} V a pair at {ANT_MAX_V} V lies "
+            f"under the {PAIR_MAX_V} V pair limit, and the esd bench's pair table is the judge")
+    report.size("tx_series", "depth", txs_depth, "",
+                f"zap: the first-cut RX arm's ANT plateau {first['plateau']:.2f} V at {ZAP_CORNER} over pairs "
+                f"under {TX_SERIES_ZAP_PAIR_V} V while it conducts needs {txs_first}; at least {TX_SERIES_DEPTH_MIN}",
+                "tx_series.depth")
+
+    # TX series width from its loss
+    ron_corner, ron_worst = worst({c: ron_w(t, t["vdd"]) for c, t in tables.items()})
+    r_tx = series_resistance_for_loss(TX_RON_BUDGET_DB)
+    w_tx_rule = units(txs_depth * ron_worst / r_tx) * UNIT_W
+    w_tx = TX_SERIES_WIDTH
+    r_tx_chosen = txs_depth * ron_worst / w_tx
+    if w_tx != w_tx_rule:
+        report.conflict("tx_series", "width", [
+            (f"TX Ron {r_tx:.2f} ohm ({TX_RON_BUDGET_DB} dB) at {ron_corner}", f"{w_tx_rule:.0f} um")],
+            f"{w_tx:.0f} um, {loss_db_series(r_tx_chosen):.2f} dB, set in simulation; the TX loss has "
+            "1 dB to spare and a narrow arm loads ANT less in RX mode")
+    report.size("tx_series", "width per device", w_tx, "um",
+                f"{r_tx_chosen:.1f} ohm stack at {ron_corner}, small off load on ANT; "
+                f"carries {TX_PEAK_V / Z0 * 1e3:.0f} mA peak")
+    report.size("tx_series", "units (w=100 nf=20)", units(w_tx), "m", "", "tx_series.units")
+
+    # TX shunt from its on resistance in RX mode
+    w_txsh_rule = units(txsh_depth * ron_worst / TX_SHUNT_RON_MAX) * UNIT_W
+    w_txsh = TX_SHUNT_WIDTH
+    r_txsh = txsh_depth * ron_worst / w_txsh
+    if w_txsh != w_txsh_rule:
+        report.conflict("tx_shunt", "width", [
+            (f"Ron <= {TX_SHUNT_RON_MAX} ohm in RX mode at {ron_corner}", f"{w_txsh_rule:.0f} um")],
+            f"{w_txsh:.0f} um, {r_txsh:.1f} ohm, set in simulation; light off load on TX")
+    report.size("tx_shunt", "width per device", w_txsh, "um",
+                f"{r_txsh:.1f} ohm grounds TX in RX mode at {ron_corner}; light off load")
+    report.size("tx_shunt", "units (w=100 nf=20)", units(w_txsh), "m", "", "tx_shunt.units")
+
+    # Gate resistors
+    widths = {"tx_series": w_tx, "tx_shunt": w_txsh}
+    reasons = {"tx_series": "holds the off gates near their midpoints through the 100 ns zap, set in "
+                            "simulation; the edge rule yields, and the mode bench measures each path 1 us "
+                            "after its select edge",
+               "tx_shunt": "floats the off gates at 0.9 GHz with margin, set in simulation"}
+    cg_off, cg_on, _ = gate_capacitances(tables)
+    for block, width in widths.items():
+        r_float = FLOAT_PRODUCT / (omega * cg_off * width)
+        r_charge = ZAP_EDGE * GATE_CHARGE_TAU_PER_EDGE / (cg_on * width)
+        options = [(f"w R_G C_g,off >= {FLOAT_PRODUCT:.0f}", f">= {r_float / 1e3:.1f} kohm")]
+        if block == "tx_series":
+            r_hold = TX_GATE_HOLD_TAU / (cg_on * width)
+            options.append((f"R_G C_g,on about {TX_GATE_HOLD_TAU * 1e6:g} us keeps the off gates near their "
+                            "midpoints to the pulse's end", f"about {ohms(r_hold)}"))
+        options.append((f"charge the gate in the {ZAP_EDGE * 1e9:.0f} ns edge", f"<= {r_charge / 1e3:.2f} kohm"))
+        chosen = GATE_RESISTOR[block]
+        report.conflict(block, "R_G", options, f"{ohms(chosen)} ({reasons[block]})")
+        report.resistor(tt, block, "R_G", f"{block}.gate_resistor", chosen,
+                        f"w R_G C_g,off {omega * chosen * cg_off * width:.0f} at 0.9 GHz; "
+                        f"gate tau on {chosen * cg_on * width * 1e9:.0f} ns")
+
+    # Body resistors
+    for block, width in widths.items():
+        body_resistor(report, tables, block, width)
+
+    # Graded feed-forward capacitors at ff_hot
+    feed_forward(report, tables, "tx_shunt", w_txsh, txsh_depth)
+
+    # Bus decoupling
+    side = mim_side(tt, BUS_CAPACITOR, whole=True)
+    c_bus = mim_capacitance(tt, side)
+    report.mim(tt, "seldrv", "bus decoupling C", "seldrv.bus_capacitor", BUS_CAPACITOR,
+               f"{BUS_CAPACITOR * 1e12:.0f} pF set in simulation; the rebuilt RX arm's feeds now drive the off "
+               "RX series gates, whose bus ripple this script does not model", whole=True)
+
+    # Select resistor from the bus time constant
+    width = FIT_WIDTH["seldrv.select_resistor"]
+    c_rx_bus = c_bus + RX_SERIES_BUS_C
+    r_select_tau = BUS_TAU_MAX / c_rx_bus
+    length = resistor_length_fit(tt, SELECT_RESISTOR, width)
+    settle = {c: resistance_fit(t, width, length) * c_rx_bus for c, t in tables.items()}
+    settle_corner, settle_most = worst(settle)
+    if SELECT_RESISTOR > r_select_tau:
+        report.conflict("seldrv", "R_sel", [
+            (f"R_sel x bus C under {BUS_TAU_MAX * 1e6:.1f} us ({c_bus * 1e12:.1f} pF bus and "
+             f"{RX_SERIES_BUS_C * 1e12:.0f} pF of RX series feeds and gates)", f"<= {ohms(r_select_tau)}")],
+            f"{ohms(SELECT_RESISTOR)}, set in simulation; bus tau {settle_most * 1e6:.2f} us at {settle_corner}, "
+            "and the mode bench measures each path 1 us after its select edge")
+    report.resistor(tt, "seldrv", "R_sel", "seldrv.select_resistor", SELECT_RESISTOR,
+                    f"bus tau {settle_most * 1e6:.2f} us at {settle_corner} with {RX_SERIES_BUS_C * 1e12:.0f} pF "
+                    "behind the RX series gate resistors; H now drives only the RX core's bus paths to VSS, so "
+                    "the first cut's zap hold rule on R_sel lapses")
+
+    # Select drivers
+    driver_n = DRIVER_N_W * DRIVER_FANOUT
+    driver_corner, driver_ron = worst({c: ron_w(t, t["vdd"]) / driver_n for c, t in tables.items()})
+    report.size("seldrv", "input inverter n", DRIVER_N_W, "um", "small; drives only the output inverter",
+                "seldrv.input_n_width")
+    report.size("seldrv", "input inverter p", DRIVER_N_W * DRIVER_P_TO_N, "um", "p twice n",
+                "seldrv.input_p_width")
+    report.size("seldrv", "output inverter n", driver_n, "um",
+                f"fanout {DRIVER_FANOUT}; {driver_ron:.0f} ohm on at {driver_corner}, in series with R_sel",
+                "seldrv.output_n_width")
+    report.size("seldrv", "output inverter p", driver_n * DRIVER_P_TO_N, "um", "p twice n; the tables hold no pfet",
+                "seldrv.output_p_width")
+
+    # Deep n-wells of the TX arm
+    report.size("tx_series", "deep n-well", "", "",
+                "the RX core's detector biases it through the DNW port; no resistor of its own")
+    dnw_resistor(report, tables, "tx_shunt", txsh_depth * w_txsh / UNIT_W)
+    return report
+
+
+def first_cut_rx(tables, report):
+    """Print the first-cut RX arm's sizes and return the figures the TX arm took from them."""
+    tt, ff_hot = tables["tt"], tables["ff_hot"]
     zap = tables[ZAP_CORNER]
+    omega = 2 * math.pi * F_LOW
 
     # Stack depths from the swing
     vt_ff = ff_hot["threshold_constant_current_v"]
@@ -350,13 +634,6 @@ def size(tables):
     rx_depth = max(depth_share, depth_hold)
     report.size("rx_series", "depth", rx_depth, "", f"share <= {SHARE_MAX} needs {depth_share}; "
                 f"{ANT_PEAK_V} V / (2 Vt {vt_ff:.2f} V at ff_hot) needs {depth_hold}", "rx_series.depth")
-    txsh_rule = max(depth_share, math.ceil(TX_PEAK_V / (OFF_HOLD_THRESHOLDS * vt_ff)))
-    txsh_depth = TX_SHUNT_DEPTH
-    if txsh_depth != txsh_rule:
-        report.conflict("tx_shunt", "depth", [(f"share <= {SHARE_MAX} and 2 Vt a device", f"{txsh_rule}")],
-                        f"{txsh_depth}, set in simulation")
-    report.size("tx_shunt", "depth", txsh_depth, "",
-                f"{1 / txsh_depth:.2f} of the {TX_PEAK_V:.2f} V TX peak a device", "tx_shunt.depth")
     report.size("rx_shunt", "depth", 1, "", "one device, last of the zap path", "rx_shunt.depth")
 
     # RX widths from the zap
@@ -435,38 +712,9 @@ def size(tables):
                     f"{rx_depth} x {each:.2f} V + {last:.2f} V at V_GS {ZAP_VGS} V; {verdict} the "
                     f"{plateau_budget:.1f} V budget ({ANT_MAX_V} V less {ANT_PLATEAU_MARGIN_V} V for edge and wires)")
 
-    # TX series from the zap and its loss
-    txs_depth = max(TX_SERIES_DEPTH_MIN, math.ceil(plateau / TX_SERIES_ZAP_PAIR_V - 1e-9))
-    report.size("tx_series", "depth", txs_depth, "",
-                f"zap: ANT plateau {plateau:.2f} V at {ZAP_CORNER} over pairs under {TX_SERIES_ZAP_PAIR_V} V "
-                f"while it conducts; at least {TX_SERIES_DEPTH_MIN}", "tx_series.depth")
-    r_tx = series_resistance_for_loss(TX_RON_BUDGET_DB)
-    w_tx_rule = units(txs_depth * ron_worst / r_tx) * UNIT_W
-    w_tx = TX_SERIES_WIDTH
-    r_tx_chosen = txs_depth * ron_worst / w_tx
-    if w_tx != w_tx_rule:
-        report.conflict("tx_series", "width", [
-            (f"TX Ron {r_tx:.2f} ohm ({TX_RON_BUDGET_DB} dB) at {ron_corner}", f"{w_tx_rule:.0f} um")],
-            f"{w_tx:.0f} um, {loss_db_series(r_tx_chosen):.2f} dB, set in simulation; the TX loss has "
-            "1 dB to spare and a narrow arm loads ANT less in RX mode")
-    report.size("tx_series", "width per device", w_tx, "um",
-                f"{r_tx_chosen:.1f} ohm stack at {ron_corner}, small off load on ANT; "
-                f"carries {TX_PEAK_V / Z0 * 1e3:.0f} mA peak")
-    report.size("tx_series", "units (w=100 nf=20)", units(w_tx), "m", "", "tx_series.units")
-
-    # TX shunt from its on resistance in RX mode
-    w_txsh_rule = units(txsh_depth * ron_worst / TX_SHUNT_RON_MAX) * UNIT_W
-    w_txsh = TX_SHUNT_WIDTH
-    r_txsh = txsh_depth * ron_worst / w_txsh
-    if w_txsh != w_txsh_rule:
-        report.conflict("tx_shunt", "width", [
-            (f"Ron <= {TX_SHUNT_RON_MAX} ohm in RX mode at {ron_corner}", f"{w_txsh_rule:.0f} um")],
-            f"{w_txsh:.0f} um, {r_txsh:.1f} ohm, set in simulation; light off load on TX")
-    report.size("tx_shunt", "width per device", w_txsh, "um",
-                f"{r_txsh:.1f} ohm grounds TX in RX mode at {ron_corner}; light off load")
-    report.size("tx_shunt", "units (w=100 nf=20)", units(w_txsh), "m", "", "tx_shunt.units")
-
     # Return-loss inventory in RX mode
+    w_tx, txs_depth = TX_SERIES_WIDTH, TX_SERIES_DEPTH
+    w_txsh, txsh_depth = TX_SHUNT_WIDTH, TX_SHUNT_DEPTH
     chain = rx_on_chain_c(ss, rx_depth, w_rx)
     inventory = [
         ("ANT and RX pads", 2 * PAD_C),
@@ -489,19 +737,12 @@ def size(tables):
             f"{w_shunt:.0f} um; the zap row cannot be traded, so the return-loss row needs the "
             "well chain and pads trimmed or matching")
 
-    # Feed-forward capacitors, chosen values first
-    feed = {}
-    for block, depth in (("rx_series", rx_depth), ("tx_shunt", txsh_depth)):
-        chosen = FEED_FORWARD[block]
-        if len(chosen) != depth:
-            raise SizingError(f"{block}: {len(chosen)} feed-forward capacitors for {depth} devices")
-        feed[block] = [mim_capacitance(tt, mim_side(tt, value)) if value > 0 else 0.0 for value in chosen]
-
     # Return-loss inventory in TX mode
+    feed = [mim_capacitance(tt, mim_side(tt, value)) if value > 0 else 0.0 for value in FEED_FORWARD["rx_series"]]
     c_ds_rx = coff_worst * w_rx
     c_node_rx = ground_worst * w_rx
-    share_rx = stack_shares([c_ds_rx] * rx_depth, [c_node_rx] * rx_depth, feed["rx_series"])
-    rx_input = (c_ds_rx + feed["rx_series"][0]) * share_rx[0] + c_node_rx / 2
+    share_rx = stack_shares([c_ds_rx] * rx_depth, [c_node_rx] * rx_depth, feed)
+    rx_input = (c_ds_rx + feed[0]) * share_rx[0] + c_node_rx / 2
     tx_inventory = [("ANT and TX pads", 2 * PAD_C), ("off RX series with C_ff", rx_input),
                     ("detector at ANT (estimate)", DETECTOR_C_ESTIMATE),
                     (f"off TX shunt ({txsh_depth} x {w_txsh:.0f} um)",
@@ -513,16 +754,9 @@ def size(tables):
                 f"lumped S11 {s11_db_shunt_c(tx_total, F_HIGH):.1f} dB at 1.8 GHz")
 
     # Gate resistors
-    widths = {"rx_series": (w_rx, rx_depth), "rx_shunt": (w_shunt, 1),
-              "tx_series": (w_tx, txs_depth), "tx_shunt": (w_txsh, txsh_depth)}
-    reasons = {"rx_shunt": "as the RX series, set in simulation; the H diode charges its gate directly",
-               "tx_series": "holds the off gates through the 100 ns zap, set in simulation",
-               "tx_shunt": "floats the off gates at 0.9 GHz with margin, set in simulation"}
-    _, cg_off = worst({c: t["terminal_off_ff_per_um"]["gg"] * 1e-15 for c, t in tables.items()}, pick=min)
-    _, cg_on = worst({c: t["terminal_on_ff_per_um"]["gg"] * 1e-15 for c, t in tables.items()})
-    _, cg_on_least = worst({c: t["terminal_on_ff_per_um"]["gg"] * 1e-15 for c, t in tables.items()}, pick=min)
+    widths = {"rx_series": (w_rx, rx_depth), "rx_shunt": (w_shunt, 1)}
+    cg_off, cg_on, cg_on_least = gate_capacitances(tables)
     g_load = shunt_conductance_for_loss(RX_RESISTOR_LOAD_BUDGET_DB)
-    omega = 2 * math.pi * F_LOW
     gate = {}
     for block, (width, depth) in widths.items():
         r_float = FLOAT_PRODUCT / (omega * cg_off * width)
@@ -537,57 +771,26 @@ def size(tables):
                         (f"R_G C_g,on holds the lifted gates through the {ZAP_PULSE * 1e9:.0f} ns zap",
                          f">= {r_hold / 1e3:.1f} kohm")]
             rule = max(rule, r_loss, r_hold)
+            reason = "floating, loss and hold rules; the detector charges the gates directly"
+        else:
+            reason = "as the RX series, set in simulation; the H diode charges its gate directly"
         options.append((f"charge the gate in the {ZAP_EDGE * 1e9:.0f} ns edge", f"<= {r_charge / 1e3:.2f} kohm"))
-        rule = nice(rule)
-        chosen = GATE_RESISTOR.get(block, rule)
-        reason = reasons.get(block, "floating, loss and hold rules")
-        direct = "; the detector charges the gates directly" if block == "rx_series" else ""
-        report.conflict(block, "R_G", options, f"{chosen / 1e3:.0f} kohm ({reason}){direct}")
+        chosen = GATE_RESISTOR.get(block, nice(rule))
+        report.conflict(block, "R_G", options, f"{chosen / 1e3:.0f} kohm ({reason})")
         report.resistor(tt, block, "R_G", f"{block}.gate_resistor", chosen,
                         f"w R_G C_g,off {omega * chosen * cg_off * width:.0f} at 0.9 GHz; "
                         f"gate tau on {chosen * cg_on * width * 1e9:.0f} ns")
         gate[block] = chosen
 
     # Body resistors
-    c_body_unit = worst({c: (t["terminal_off_ff_per_um"]["db"] + t["terminal_off_ff_per_um"]["sb"]
-                             + t["terminal_off_ff_per_um"]["gb"]) * 1e-15 for c, t in tables.items()},
-                        pick=min)[1]
-    for block, (width, depth) in widths.items():
-        body = c_body_unit * width
-        r_float = FLOAT_PRODUCT / (omega * body)
-        r_follow = ZAP_PULSE * BODY_TAU_PER_PULSE / body
-        rule = nice_down(min(max(r_float, 10e3), r_follow)) if r_float <= r_follow else nice(r_float)
-        chosen = BODY_RESISTOR[block]
-        note = "" if abs(chosen - rule) <= 0.02 * rule else ", set in simulation"
-        report.conflict(block, "R_B", [(f"w R_B C_body >= {FLOAT_PRODUCT:.0f}", f">= {r_float / 1e3:.2f} kohm"),
-                                       ("body follows its source in 1/5 of the pulse",
-                                        f"<= {r_follow / 1e3:.1f} kohm")],
-                        f"{chosen / 1e3:.0f} kohm{note}")
-        report.resistor(tt, block, "R_B", f"{block}.body_resistor", chosen, "to its own source")
+    for block, (width, _) in widths.items():
+        body_resistor(report, tables, block, width)
     loading = rx_depth / gate["rx_series"] + rx_depth / BODY_RESISTOR["rx_series"]
     report.size("rx_series", "R_G and R_B loading", 20 * math.log10(1 + loading * Z0 / 2), "dB",
                 f"N/R_G + N/R_B on the RX path; budget {RX_RESISTOR_LOAD_BUDGET_DB} dB")
 
     # Graded feed-forward capacitors at ff_hot
-    notes = {("rx_series", 5): "the on RX shunt lifts this share",
-             ("tx_shunt", 6): "to VSS, across the grounded device"}
-    for block, width, depth in (("rx_series", w_rx, rx_depth), ("tx_shunt", w_txsh, txsh_depth)):
-        c_ds = ff_hot["off"]["c_ds_ff_per_um"][0] * 1e-15 * width
-        c_node = (ff_hot["off"]["c_d_vss_ff_per_um"][0] + ff_hot["off"]["c_s_vss_ff_per_um"][0]) * 1e-15 * width
-        graded = graded_feed_forward(depth, c_node)
-        chosen = FEED_FORWARD[block]
-        report.conflict(block, "C_ff", [
-            (f"graded for equal shares with node C {c_node * 1e15:.1f} fF (ff_hot)",
-             "/".join(f"{value * 1e15:.0f}" for value in graded) + " fF")],
-            "/".join(f"{value * 1e15:.0f}" for value in chosen) + " fF, set in simulation")
-        for k, value in enumerate(chosen, start=1):
-            note = notes.get((block, k), "set in simulation" if value > 0 else "none needed")
-            report.mim(tt, block, f"C_ff across device {k}", f"{block}.feed_forward_{k}", value, note)
-        bare = stack_shares([c_ds] * depth, [c_node] * depth, [0.0] * depth)
-        lumped = stack_shares([c_ds] * depth, [c_node] * depth, feed[block])
-        report.size(block, "top share without C_ff", float(bare[0]), "",
-                    f"lumped ladder at ff_hot; with the drawn C_ff {float(lumped[0]):.3f}, largest "
-                    f"{float(max(lumped)):.3f}; limit {SHARE_MAX}; the share bench is the judge")
+    feed_forward(report, tables, "rx_series", w_rx, rx_depth)
 
     # Detector string
     taps = 2 * rx_depth
@@ -651,59 +854,24 @@ def size(tables):
                     "; ".join(f"{label} needs {value}" for label, value in options)
                     + f"; tau {tau_least * 1e6:.2f} us at {tau_corner}")
 
-    # Select drive
+    # Bus ripple from the first cut's off RX gates
     gate_rf = ANT_PEAK_V * rx_depth / 2
     c_bus_ripple = gate_rf / gate["rx_series"] / (omega * BUS_RIPPLE_V)
-    side = mim_side(tt, BUS_CAPACITOR, whole=True)
-    c_bus = mim_capacitance(tt, side)
+    c_bus = mim_capacitance(tt, mim_side(tt, BUS_CAPACITOR, whole=True))
     ripple = gate_rf / gate["rx_series"] / (omega * c_bus)
-    report.mim(tt, "seldrv", "bus decoupling C", "seldrv.bus_capacitor", BUS_CAPACITOR,
-               f"ripple < {BUS_RIPPLE_V} V from the off RX gates at 20 dBm, 0.9 GHz needs "
-               f">= {c_bus_ripple * 1e12:.2f} pF; {ripple * 1e3:.0f} mV with "
-               f"{BUS_CAPACITOR * 1e12:.0f} pF set in simulation", whole=True)
-    c_bus_gates = cg_on * (rx_depth * w_rx + txsh_depth * w_txsh)
-    r_select_mode = MODE_SETTLE_TAU / (c_bus + c_bus_gates)
-    r_select_hold = HOLD_TAU / (c_bus + c_bus_gates)
-    length = resistor_length(tt, SELECT_RESISTOR)
-    settle = {c: resistance_fit(t, RESISTOR_W, length) * (c_bus + c_bus_gates) for c, t in tables.items()}
-    settle_corner, settle_most = worst(settle)
-    report.conflict("seldrv", "R_sel", [(f"bus settles in {MODE_SETTLE_TAU * 1e6:.1f} us "
-                                         f"({c_bus_gates * 1e12:.1f} pF gates)", f"<= {r_select_mode / 1e3:.1f} kohm"),
-                                        ("zap hold through an unpowered driver", f">= {r_select_hold / 1e3:.0f} kohm")],
-                    f"{SELECT_RESISTOR / 1e3:.1f} kohm, set in simulation; settling wins, and the esd "
-                    "bench's hold_tau row checks the drain on H")
-    report.resistor(tt, "seldrv", "R_sel", "seldrv.select_resistor", SELECT_RESISTOR,
-                    f"bus tau {settle_most * 1e6:.2f} us at {settle_corner}")
-    report.size("seldrv", "input inverter n", DRIVER_N_W, "um", "R_sel sets the bus edge, so small drivers",
-                "seldrv.input_n_width")
-    report.size("seldrv", "input inverter p", DRIVER_N_W * DRIVER_P_TO_N, "um", "p twice n",
-                "seldrv.input_p_width")
-    report.size("seldrv", "output inverter n", DRIVER_N_W * DRIVER_FANOUT, "um", f"fanout {DRIVER_FANOUT}",
-                "seldrv.output_n_width")
-    report.size("seldrv", "output inverter p", DRIVER_N_W * DRIVER_FANOUT * DRIVER_P_TO_N, "um", "p twice n",
-                "seldrv.output_p_width")
+    report.size("seldrv", "bus ripple", ripple * 1e3, "mV",
+                f"ripple < {BUS_RIPPLE_V} V from the off RX gates through {gate['rx_series'] / 1e3:.0f} kohm R_G "
+                f"at 20 dBm, 0.9 GHz needs >= {c_bus_ripple * 1e12:.2f} pF; {BUS_CAPACITOR * 1e12:.0f} pF drawn")
 
     # Deep n-well resistors
-    counts = {"rx_series": rx_depth * w_rx / UNIT_W, "rx_shunt": w_shunt / UNIT_W,
-              "tx_series": txs_depth * w_tx / UNIT_W, "tx_shunt": txsh_depth * w_txsh / UNIT_W,
-              "detector": taps + rx_depth + 1}
     r_dnw_leak = (THRESHOLD_V - THRESHOLD_V / taps - DIODE_FORWARD_V - ff_hot["vdd"]) / (
         STRING_DNW_LEAK_FRACTION * THRESHOLD_CURRENT)
-    for block, count in counts.items():
-        dnw_c = worst({c: well_capacitance(t, count) for c, t in tables.items()}, pick=min)[1]
-        r_float = FLOAT_PRODUCT / (omega * dnw_c)
-        options = [(f"floats at RF, w R C_dnw >= {FLOAT_PRODUCT:.0f}", f">= {r_float / 1e3:.1f} kohm")]
-        rule = r_float
-        if block == "detector":
-            options.append((f"a string p-well above VDD leaks < {STRING_DNW_LEAK_FRACTION:.0%} of the "
-                            "threshold current", f">= {r_dnw_leak / 1e6:.2f} Mohm"))
-            rule = max(rule, r_dnw_leak)
-        chosen = DNW_RESISTOR[block]
-        if chosen < rule:
-            report.conflict(block, "deep n-well R", options, f"{chosen / 1e3:.0f} kohm, set in simulation")
-        report.resistor(tt, block, "deep n-well R", f"{block}.dnw_resistor", chosen,
-                        "; ".join(f"{label} needs {value}" for label, value in options) + "; to VDD")
-    return report
+    dnw_resistor(report, tables, "rx_series", rx_depth * w_rx / UNIT_W)
+    dnw_resistor(report, tables, "rx_shunt", w_shunt / UNIT_W)
+    dnw_resistor(report, tables, "detector", taps + rx_depth + 1,
+                 (f"a string p-well above VDD leaks < {STRING_DNW_LEAK_FRACTION:.0%} of the threshold current",
+                  r_dnw_leak))
+    return {"plateau": plateau}
 
 
 def rx_on_chain_c(table, depth, width):
