@@ -1,26 +1,26 @@
 riesel-guard switch arms one at a time
-* Each arm sits alone with its gate bus held from {vdd} or 0 through a select-like 10 kohm.
-* The arms' deep n-wells sit on {vdd}; the detector's feeds are left out.
+* Each TX arm sits alone with its gate bus held from {vdd} or 0 through a select-like 10 kohm;
+* the RX core, with its feeds and detector, takes its buses straight from {vdd} or 0.
+* Every deep n-well sits on {vdd}.
 * Common-mode drive of both RF ends gives an arm's shunt capacitance to VSS.
 
 vdd vdd 0 {vdd}
 von bon 0 {vdd}
 voff boff 0 0
 
-* On RX series stack, both ends driven together
-xrxs ra rb gra fa1 fa2 fa3 fa4 fa5 ua ma vdd 0 rx_series
-rgra bon gra 10k
+* RX core in RX mode, both ends driven together
+* The core carries the series stack, the off shunt and the detector's feeds.
+xrxs ra rb bon boff vdd vdd 0 rx_core
 vra ra 0 dc 0 ac 1
 vrb rb 0 dc 0 ac 1
 
-* On RX series stack, through resistance
-xrxr rc 0 grc fc1 fc2 fc3 fc4 fc5 uc mc vdd 0 rx_series
-rgrc bon grc 10k
+* RX core in RX mode, through resistance
+xrxr rc 0 bon boff vdd vdd 0 rx_core
 vrc rc 0 dc 0 ac 1
 
-* Off RX shunt device
-xrsh rd gsh fd vdd 0 rx_shunt
-rgsh boff gsh 10k
+* RX core in TX mode, RX end driven: the on shunt
+xrsh ant0 rd boff bon vdd vdd 0 rx_core
+vant0 ant0 0 dc 0 ac 0
 vrd rd 0 dc 0 ac 1
 
 * Off TX series stack, TX end grounded
@@ -38,10 +38,7 @@ xtsh tg gtg vdd 0 tx_shunt
 rgtg boff gtg 10k
 vtg tg 0 dc 0 ac 1
 
-* On RX shunt and TX shunt, through resistance
-xrshon rh gh fh vdd 0 rx_shunt
-rgh bon gh 10k
-vrh rh 0 dc 0 ac 1
+* On TX shunt, through resistance
 xtshon ti gti vdd 0 tx_shunt
 rgti bon gti 10k
 vti ti 0 dc 0 ac 1
@@ -52,21 +49,19 @@ ac lin 10 0.9e9 1.8e9
 
 * Read 1.8 GHz, index 9
 let w = 2 * pi * frequency
-let c_rx_series_on_ff = real(1e15 * imag(-i(vra) - i(vrb))[9] / w[9])
+let c_rx_core_on_ff = real(1e15 * imag(-i(vra) - i(vrb))[9] / w[9])
 let r_rx_series_on = real(1 / -i(vrc))[9]
-let g_rx_series_on_us = real(1e6 * real(-i(vra) - i(vrb))[9])
-let c_rx_shunt_off_ff = real(1e15 * imag(-i(vrd))[9] / w[9])
+let g_rx_core_on_us = real(1e6 * real(-i(vra) - i(vrb))[9])
 let c_tx_series_off_ff = real(1e15 * imag(-i(vte))[9] / w[9])
 let r_tx_series_on = real(1 / -i(vtf))[9]
 let c_tx_shunt_off_ff = real(1e15 * imag(-i(vtg))[9] / w[9])
-let r_rx_shunt_on = real(1 / -i(vrh))[9]
+let r_rx_shunt_on = real(1 / -i(vrd))[9]
 let r_tx_shunt_on = real(1 / -i(vti))[9]
 
 * Print the figures
-echo "c_rx_series_on_ff = $&c_rx_series_on_ff"
+echo "c_rx_core_on_ff = $&c_rx_core_on_ff"
 echo "r_rx_series_on = $&r_rx_series_on"
-echo "g_rx_series_on_us = $&g_rx_series_on_us"
-echo "c_rx_shunt_off_ff = $&c_rx_shunt_off_ff"
+echo "g_rx_core_on_us = $&g_rx_core_on_us"
 echo "c_tx_series_off_ff = $&c_tx_series_off_ff"
 echo "r_tx_series_on = $&r_tx_series_on"
 echo "c_tx_shunt_off_ff = $&c_tx_shunt_off_ff"
