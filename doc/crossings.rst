@@ -31,14 +31,15 @@ You run one bench at one corner with::
     signoff sim doc/crossings.toml BENCH --corner CORNER --samples 0 --out build/crossings_x/BENCH_CORNER
 
 Each run empties its ``--out`` folder first, so every bench and corner has a folder of its own;
-two runs went at once. The runs recorded here were made on 2026-12-21 from commit 17915d8, with
-one ngspice thread, seed 1 and no mismatch.
+two runs went at once. The runs recorded here were made on 2026-12-21 on the circuit of commit 3b4754e (first on
+17915d8, whose TX series gate resistors broke the function at one crossing; see below), with one
+ngspice thread, seed 1 and no mismatch.
 
 ============= ============================================================== ===================
 Bench         Block                                                          Run
 ============= ============================================================== ===================
 ``sp``        TX and RX arms: loss, isolation, return loss                   all three corners
-``arms``      TX and RX arms, one device stack at a time                     failed to run
+``arms``      TX arms one stack at a time, the RX core in each mode          all three corners
 ``esd``       zap clamp in ``rx_core`` with the TX arm                       all three corners
 ``mode``      select drivers and the whole function                          all three corners
 ``idd``       select drivers: supply current                                 all three corners
@@ -51,9 +52,10 @@ Figures
 -------
 
 "Locked corners" is the least and greatest of the four locked corners in the sign-off
-configuration's run ``build/v4a`` (schematic, the same cells and benches). A limit is that of
-the locked row on the figure; ``idd.idd_ua`` is judged at tt alone, and figures with no row have
-none. A figure marked **missed** fails its row's limit.
+configuration, run the same day on the same circuit (``build/v4i`` for sp, arms and idd,
+``build/v4e`` for esd and mode; schematic). A limit is that of the locked row on the figure;
+``idd.idd_ua`` is judged at tt alone, and figures with no row have none. A figure marked
+**missed** fails its row's limit.
 
 .. list-table::
    :header-rows: 1
@@ -67,82 +69,88 @@ none. A figure marked **missed** fails its row's limit.
      - ff_hot_high_passives
    * - ``sp.tx_il_1g8_db``
      - at most 1.5
-     - 1.049 to 1.226
-     - 1.187
+     - 1.049 to 1.224
+     - 1.188
      - 1.137
      - 1.089
    * - ``sp.iso_ant_rx_1g8_db``
      - at least 20
-     - 52.08 to 55.84
-     - 54.25
-     - 55.41
-     - 55.09
+     - 52.10 to 55.88
+     - 54.28
+     - 55.43
+     - 55.13
    * - ``sp.rx_il_1g8_db``
      -
-     - 1.115 to 1.436
-     - 1.166
-     - 1.270
-     - 1.132
+     - 1.112 to 1.428
+     - 1.162
+     - 1.265
+     - 1.127
    * - ``sp.tx_il_0g9_db``
      -
-     - 2.812 to 3.151
-     - 3.136
-     - 2.974
-     - 2.985
+     - 2.820 to 3.156
+     - 3.142
+     - 2.980
+     - 2.992
    * - ``sp.rx_il_0g9_db``
      -
-     - 2.129 to 2.379
-     - 2.348
-     - 2.218
-     - 2.285
+     - 2.133 to 2.382
+     - 2.352
+     - 2.222
+     - 2.289
    * - ``sp.ant_rl_tx_db``
      -
-     - 5.655 to 6.207
-     - 5.744
-     - 5.996
-     - 5.843
+     - 5.643 to 6.185
+     - 5.729
+     - 5.982
+     - 5.824
    * - ``sp.ant_rl_rx_db``
      -
-     - 7.059 to 8.045
-     - 7.231
-     - 7.632
-     - 7.336
+     - 7.048 to 8.022
+     - 7.216
+     - 7.617
+     - 7.318
    * - ``sp.ant_rl_min_db``
      - at least 10
-     - 5.655 to 6.207, all missed
-     - 5.744 **missed**
-     - 5.996 **missed**
-     - 5.843 **missed**
-   * - ``arms``, every figure
+     - 5.643 to 6.185, all missed
+     - 5.729 **missed**
+     - 5.982 **missed**
+     - 5.824 **missed**
+   * - ``arms.c_rx_core_on_ff``
      -
-     - not in ``build/v4a``
-     - failed to run
-     - failed to run
-     - failed to run
+     - 2644 to 3561
+     - 2716
+     - 3382
+     - 2648
+   * - ``arms.r_rx_series_on``
+     -
+     - 1.751 to 2.339
+     - 2.305
+     - 1.749
+     - 2.070
    * - ``esd.ant_max_v``
      - at most 6
-     - 5.769 to 7.152, missed at ss_hot and ff_hot
+     - 5.770 to 7.152, missed at ss_hot and ff_hot
      - 6.826 **missed**
      - 5.886
      - 6.599 **missed**
    * - ``esd.pair_max_v``
      - at most 3.6
-     - 3.434 to 4.044, missed at ss_hot and ff_hot
-     - 3.764 **missed**
-     - 3.754 **missed**
-     - 3.801 **missed**
+     - 3.520 to 4.867, missed at tt, ss_hot and ff_hot
+     - 4.383 **missed**
+     - 4.172 **missed**
+     - 4.029 **missed**
    * - ``esd.well_forward_max_v``
      - at most 0.5
-     - 0.627 to 0.849, all missed
-     - 0.627 **missed**
-     - 0.849 **missed**
-     - 0.621 **missed**
+     - 0.628 to 0.850, all missed
+     - 0.628 **missed**
+     - 0.850 **missed**
+     - 0.623 **missed**
    * - ``esd.t_on_ns``
      - at most 10
-     - 3.272 to 3.471
-     - 3.306
-     - 2.905
-     - 3.494
+     - 3.318 to 3.463
+     - 3.315
+     - 2.873
+     - 3.505
    * - ``esd.hold_tau_us``
      - at least 1
      - 1.614 to 2.530
@@ -151,85 +159,61 @@ none. A figure marked **missed** fails its row's limit.
      - 2.708
    * - ``mode.loss_rx_db``
      -
-     - 1.056 to 1.750
-     - 1.277
-     - 1.228
-     - 3.081
+     - 0.955 to 1.592
+     - 1.134
+     - 1.222
+     - 1.283
    * - ``mode.loss_tx_db``
      -
-     - 1.095 to 1.364
-     - 1.319
-     - 1.182
-     - 1.300
+     - 1.016 to 1.215
+     - 1.187
+     - 1.095
+     - 1.228
    * - ``mode.loss_max_db``
      - at most 2
-     - 1.133 to 1.750
-     - 1.319
-     - 1.228
-     - 3.081 **missed**
-   * - ``idd.idd_tx_ua``
-     -
-     - 0.00005 to 0.254
-     - 0.126
-     - 0.00005
-     - 0.254
-   * - ``idd.idd_rx_ua``
-     -
-     - 0.00307 to 0.255
-     - 0.127
-     - 0.00487
-     - 0.259
-   * - ``idd.idd_iso_ua``
-     -
-     - 0.00423 to 0.297
-     - 0.145
-     - 0.00984
-     - 0.297
+     - 1.091 to 1.592
+     - 1.187
+     - 1.222
+     - 1.283
    * - ``idd.idd_ua``
      - at most 1, at tt
-     - 0.00423 to 0.297
-     - 0.145
-     - 0.00984
-     - 0.297
+     - 0.0035 to 0.296
+     - 0.144
+     - 0.0092
+     - 0.296
 
 Losses and return losses are in dB, zap voltages in V, times in ns and us as named, currents
-in uA.
+in uA, capacitance in fF and resistance in ohm.
 
 What each crossing shows
 ------------------------
 
-**ff_hot_low_supply.** Every figure lies inside the locked corners' range. The arms lose most
-here at 0.9 GHz (TX 3.14 dB, RX 2.35 dB) but stay under the ff_hot figures. The zap reaches
-6.83 V at ANT and 3.76 V across a detector device, both under the ff_hot figures; both rows
-are already missed at ff_hot. The supply current is half that of ff_hot at the lower supply.
+**ff_hot_low_supply.** The arms and the function lie inside the locked corners' range. The
+TX arm loses most here at 0.9 GHz (3.14 dB). The zap reaches 6.83 V at ANT, under ff_hot's
+7.15 V; its largest pair, 4.38 V, is the off TX series top device's drain to gate, which holds
+less with the lower supply's gate drive than at ff_hot.
 
 **ss_cold_low_passives.** The arms and the function sit in the middle of the locked range. The
 zap turns the RX devices on soonest (2.9 ns), and the hold node's time constant is the shortest
-of any run, 1.42 us against 1.61 us at ff_hot; it still meets 1 us. The largest pair voltage is
-3.75 V, from the top RX series device's drain to its p-well; ss_cold meets the 3.6 V limit with
-3.43 V, so low passives take the slow cold corner over the limit that ss_hot and ff_hot already
-miss.
+of any run, 1.42 us against 1.61 us at ff_hot; it still meets 1 us. The largest pair, 4.17 V,
+is the off TX series top device's drain to gate, against 3.52 V at ss_cold, which meets the row.
 
-**ff_hot_high_passives.** The function breaks here. One microsecond after the select edge into
-RX, the RX path loses 3.08 dB against the 2 dB limit, while every locked corner meets it (worst
-ss_hot, 1.75 dB). The arm itself is sound: at the same corner the settled RX loss from ``sp``
-is 1.13 dB, and in the ``mode`` run's waveform the RX loss is still falling when it is measured.
-The RX path has not finished turning on after 1 us. This corner differs from ff_hot only in its
-passives (high instead of low), and ss_hot, the other corner with high passives, is the locked
-corner closest to the limit; this points to the time constants of the RX gate and feed nodes.
-The zap figures stay close to the locked ones: the hold node's time constant is the longest of
-any run, 2.71 us, and the turn-on the slowest, 3.49 ns, both well inside their limits.
+**ff_hot_high_passives.** This crossing broke the function on the first run: 1 us after the
+select edge into RX the RX path lost 3.08 dB against the 2 dB limit, while the settled loss was
+1.13 dB. The cause was the off TX series arm: its 1 Mohm gate resistors, with high passives and
+fast devices, left its gates near 0.7 V at 1 us while the TX shunt was already on, so ANT was
+shunted to VSS. Halving the RX gates' C_k, a five times stronger select driver and a faster RX
+shunt gate each changed the figure by under 0.2 dB. With 500 kohm gate resistors
+(``ip/tx_series.spice``) the crossing gives 1.28 dB and the locked corners 1.09 to 1.59 dB; the
+zap's largest pair at ff_hot rises from 4.04 to 4.87 V, the TX series top device's drain to
+gate.
 
 What broke
 ----------
 
-- The ``mode`` bench's ``loss_max_db`` is 3.08 dB at ``ff_hot_high_passives``, over the 2 dB of
-  the row ``function``, which all four locked corners meet. The RX path is still turning on 1 us
-  after the select edge. The circuit was not changed.
-- The ``arms`` bench fails to run at all three crossings with ngspice's "unknown subckt:
-  rx_series". It fails the same way at tt from ``signoff/riesel_guard.toml``: ``rx_series`` and
-  ``rx_shunt`` are now subcircuits inside ``ip/rx_core.spice`` and no longer cells of the
-  library, so signoff does not supply them, and the deck includes nothing itself. No row reads
-  ``arms``, so the sign-off run does not show it.
-- ``esd.pair_max_v`` misses 3.6 V at all three crossings, including ``ss_cold_low_passives``
-  where ss_cold meets it. The row is already missed at ss_hot and ff_hot.
+- The function at ``ff_hot_high_passives``, mended as above; the case stands in
+  ``signoff/pending`` as ``crossing_function`` until the specification's owner makes it a row.
+- The ``arms`` bench failed at every corner on the first run, because ``rx_series`` and
+  ``rx_shunt`` are now inside ``rx_core``; it now instantiates the RX core and runs.
+- ``esd.pair_max_v`` misses 3.6 V at all three crossings, as it does at three locked corners;
+  at ``ss_cold_low_passives`` it misses where ss_cold meets it.

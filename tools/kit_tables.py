@@ -49,6 +49,11 @@ UNIT_DNW_PERIMETER = 8.0
 # Sweeps and probes
 RON_VDS = 0.01
 RON_GATE_VOLTAGES = [1.8, 2.1, 2.4, 2.7, 3.0, 3.3]
+OUTPUT_GATE_SWEEP = (0.5, 3.3, 0.1)
+# Drain sweeps, joined into one V_DS axis
+# Past the rated 1.8 V, since a zap's saturated top device drops about 3 V. The
+# part above 3.3 V runs as its own sweep, which leaves every point below unchanged.
+OUTPUT_DRAIN_SWEEPS = [(0.0, 3.3, 0.05), (3.35, 5.0, 0.05)]
 IDSAT_GATE_VOLTAGES = [1.8, 2.2, 2.6, 3.0, 3.3]
 AC_FREQUENCIES = [0.9e9, 1.8e9]
 FLOAT_RESISTANCE = 10e6
@@ -128,6 +133,17 @@ def header(corner):
     return "\n".join(lines)
 
 
+def sweep(start_stop_step):
+    """ngspice dc sweep arguments."""
+    return " ".join(f"{value:g}" for value in start_stop_step)
+
+
+def sweep_axis(start_stop_step):
+    """Points of an ngspice dc sweep, rounded to 1 uV."""
+    start, stop, step = start_stop_step
+    return np.round(np.arange(start, stop + step / 1e3, step), 6)
+
+
 def control(body):
     return ".control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\n" + body + "\n.endc\n.end\n"
 
@@ -148,8 +164,10 @@ wrdata ron.txt i(vd)
 alter vd dc={vdd / 2:g}
 dc vg 0 {vdd:g} 0.005
 wrdata gmid.txt i(vd)
-dc vd 0 3.3 0.05 vg 1.8 3.3 0.1
+dc vd {sweep(OUTPUT_DRAIN_SWEEPS[0])} vg {sweep(OUTPUT_GATE_SWEEP)}
 wrdata output.txt i(vd)
+dc vd {sweep(OUTPUT_DRAIN_SWEEPS[1])} vg {sweep(OUTPUT_GATE_SWEEP)}
+wrdata output_high.txt i(vd)
 .endc
 .end
 """
@@ -399,13 +417,20 @@ def dc_tables(folder, corner):
     gmid = read_wrdata(folder / "gmid.txt")
     gm_vgs, gm_current = gmid["v-sweep"], -gmid["i(vd)"]
     conducting = gm_vgs >= 0.05
-    output = read_wrdata(folder / "output.txt")
-    vds_axis = np.round(np.arange(0, 3.3 + 1e-9, 0.05), 6)
-    gate_axis = np.round(np.arange(1.8, 3.3 + 1e-9, 0.1), 6)
-    id_grid = -output["i(vd)"]
-    if id_grid.size != vds_axis.size * gate_axis.size:
-        raise TableError(f"{folder}: output sweep has {id_grid.size} points")
-    id_grid = id_grid.reshape(gate_axis.size, vds_axis.size) / UNIT_W
+    gate_axis = sweep_axis(OUTPUT_GATE_SWEEP)
+    parts = []
+
+    # Join the drain sweeps gate by gate
+    for name, drain_sweep in zip(("output.txt", "output_high.txt"), OUTPUT_DRAIN_SWEEPS):
+        part = -read_wrdata(folder / name)["i(vd)"]
+        drains = sweep_axis(drain_sweep)
+        if part.size != drains.size * gate_axis.size:
+            raise TableError(f"{folder}: {name} has {part.size} points, not {drains.size} x {gate_axis.size}")
+        parts.append(part.reshape(gate_axis.size, drains.size))
+    vds_axis = np.concatenate([sweep_axis(drain_sweep) for drain_sweep in OUTPUT_DRAIN_SWEEPS])
+    if np.any(np.diff(vds_axis) <= 0):
+        raise TableError("drain sweeps overlap or run backwards")
+    id_grid = np.hstack(parts) / UNIT_W
     idsat = [float(interpolate(vds_axis, id_grid[int(np.argmin(abs(gate_axis - v)))], v))
              for v in IDSAT_GATE_VOLTAGES]
     return {

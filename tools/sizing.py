@@ -98,7 +98,7 @@ TX_SHUNT_DEPTH = 6
 TX_SERIES_DEPTH = 3
 TX_SERIES_WIDTH = 500.0
 TX_SHUNT_WIDTH = 300.0
-GATE_RESISTOR = {"rx_shunt": 50e3, "tx_series": 1e6, "tx_shunt": 100e3}
+GATE_RESISTOR = {"rx_shunt": 50e3, "tx_series": 500e3, "tx_shunt": 100e3}
 BODY_RESISTOR = {"rx_series": 50e3, "rx_shunt": 50e3, "tx_series": 50e3, "tx_shunt": 50e3}
 FEED_FORWARD = {
     "rx_series": [940e-15, 433e-15, 121e-15, 0.0, 87e-15],
@@ -550,8 +550,8 @@ def size(tables):
     # Gate resistors
     widths = {"tx_series": w_tx, "tx_shunt": w_txsh}
     reasons = {"tx_series": "holds the off gates near their midpoints through the 100 ns zap, set in "
-                            "simulation; the edge rule yields, and the mode bench measures each path 1 us "
-                            "after its select edge",
+                            "simulation; 1 Mohm left this arm on 1 us after an edge to RX with fast devices "
+                            "and high passives, and the edge rule yields",
                "tx_shunt": "floats the off gates at 0.9 GHz with margin, set in simulation"}
     cg_off, cg_on, _ = gate_capacitances(tables)
     for block, width in widths.items():
