@@ -22,6 +22,11 @@ wells:
 sizing:
 	$(PYTHON) tools/sizing.py --tables tables
 
+# Zap bound of the RX arm per corner and candidate: a design print, left out of all
+.PHONY: bound
+bound:
+	$(PYTHON) tools/bound.py --tables tables --netlists ip
+
 test:
 	$(PYTHON) -m pytest -v tests
 

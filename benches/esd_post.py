@@ -26,6 +26,10 @@ TOP = "riesel_guard"
 MOS = {"sky130_fd_pr__nfet_01v8": 4, "sky130_fd_pr__pfet_01v8": 4}
 DIODES = {"sky130_fd_pr__model__parasitic__diode_pw2dn": 2,
           "sky130_fd_pr__model__parasitic__diode_ps2dn": 2}
+# Resistor ends and body; MIM top and bottom plates
+PASSIVES = {"sky130_fd_pr__res_high_po": 3, "sky130_fd_pr__cap_mim_m3_1": 2}
+# A well junction forward-biased past this conducts in silicon; the esd_wells row holds it
+WELL_FORWARD_MAX = 0.5
 DEVICES = ["series1", "series2", "series3", "series4", "series5", "shunt"]
 
 
@@ -58,13 +62,13 @@ def read_subcircuits(paths):
 
 
 def flatten(subcircuits, cell, prefix, mapping, found):
-    """List every transistor and well diode with its top-level node names."""
+    """List every transistor, well diode, resistor and MIM with its top-level node names."""
     for instance, nodes, model in subcircuits[cell]["instances"]:
         def net(node):
             if node in ("0", "gnd"):
                 return "0"
             return mapping.get(node, f"{prefix}.{node}")
-        if model in MOS or model in DIODES:
+        if model in MOS or model in DIODES or model in PASSIVES:
             found.append((f"{prefix}.{instance}", model, [net(n) for n in nodes]))
         elif model in subcircuits:
             inner = dict(zip(subcircuits[model]["ports"], [net(n) for n in nodes]))
@@ -92,14 +96,20 @@ def plateau_index(time):
     return int(np.argmin(np.abs(time - (START + EDGE + 0.8 * WIDTH))))
 
 
+def terminal_pairs(model, count):
+    """Pairs that stress a device: every pair, but a resistor's two ends only against its body."""
+    if model == "sky130_fd_pr__res_high_po":
+        return [(0, 2), (1, 2)]
+    return [(i, j) for i in range(count) for j in range(i + 1, count)]
+
+
 def largest_pairs(run, devices):
     """Largest voltage across any terminal pair, overall and per block."""
     worst, worst_name, blocks = 0.0, "", {}
     for name, model, nodes in devices:
         waves = [voltage(run, n) for n in nodes]
         block = name.split(".")[1]
-        for i in range(len(waves)):
-            for j in range(i + 1, len(waves)):
+        for i, j in terminal_pairs(model, len(waves)):
                 peak = float(np.max(np.abs(waves[i] - waves[j])))
                 label = f"{name} {nodes[i]}-{nodes[j]}"
                 if peak > blocks.get(block, (0.0, ""))[0]:
@@ -107,6 +117,26 @@ def largest_pairs(run, devices):
                 if peak > worst:
                     worst, worst_name = peak, label
     return worst, worst_name, blocks
+
+
+def well_forward(run, devices):
+    """Largest forward bias of each well junction (anode less cathode)."""
+    found = []
+    for name, model, nodes in devices:
+        if model in DIODES:
+            anode, cathode = (voltage(run, n) for n in nodes)
+            found.append((float(np.max(anode - cathode)), name, nodes))
+    if not found:
+        raise raw.RawError("no well junctions found")
+    return sorted(found, reverse=True)
+
+
+def hold_rise(run, node="xdut.xdetector.h"):
+    """H's rise from before the pulse to the pulse's end."""
+    time = run.scale
+    hold = voltage(run, node)
+    before = hold[np.searchsorted(time, START) - 1]
+    return float(hold[np.searchsorted(time, END)] - before)
 
 
 def turn_on(run, rx):
@@ -162,7 +192,7 @@ def main():
     pins = ["ant", "tx", "rx", "txen", "rxen", "vdd", "0"]
     devices = []
     flatten(subcircuits, TOP, "xdut", dict(zip(top["ports"], pins)), devices)
-    print(f"esd: {len(devices)} transistors and well diodes")
+    print(f"esd: {len(devices)} transistors, well diodes, resistors and MIMs")
 
     # Report the antenna peak
     ant = measure("ant_max_v", voltage, run, "ant")
@@ -182,6 +212,15 @@ def main():
             print(f"esd: largest pair in {block}: {peak:.3f} V, {label}")
         print(f"pair_max_v = {worst:.4f}")
 
+    # Check every well junction for forward bias
+    wells = measure("well_forward_max_v", well_forward, run, devices)
+    forward = []
+    if wells is not None:
+        print(f"well_forward_max_v = {wells[0][0]:.4f}")
+        forward = [w for w in wells if w[0] > WELL_FORWARD_MAX]
+        for bias, name, nodes in wells[:3]:
+            print(f"esd: well junction {name} {nodes[0]}-{nodes[1]} forward {bias:.3f} V")
+
     # Locate the RX devices
     stack = ["ant", "xdut.xrxseries.n1", "xdut.xrxseries.n2", "xdut.xrxseries.n3",
              "xdut.xrxseries.n4", "rx"]
@@ -194,14 +233,24 @@ def main():
         print(f"t_on_ns = {on * 1e9:.3f}")
 
     # Fit the hold decay after the pulse
+    rise = measure("hold_rise_v", hold_rise, run)
+    if rise is not None:
+        print(f"hold_rise_v = {rise:.4f}")
     hold = measure("hold_tau_us", hold_decay, run)
     if hold is not None:
         print(f"hold_start_v = {hold[0]:.4f}")
         print(f"hold_tau_us = {hold[1] * 1e6:.4f}")
 
     # Tabulate the RX devices at the antenna peak and on the plateau
-    if ant is None:
-        return
+    if ant is not None:
+        table(run, rx, ant)
+    for bias, name, _ in forward:
+        print(f"esd: well junction {name} forward-biased past {WELL_FORWARD_MAX} V: {bias:.3f} V")
+
+
+def table(run, rx, ant):
+    """Print each RX device's V_DS, V_DG and V_GS at the peak and on the plateau."""
+    time = run.scale
     indices = (("peak", int(np.argmax(ant))), ("plateau", plateau_index(time)))
     for device in DEVICES:
         waves = measure(f"rx_{device}", lambda: [voltage(run, n) for n in rx[device]])

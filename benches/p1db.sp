@@ -4,12 +4,15 @@ riesel-guard TX input compression at 0.9 GHz
 
 vdd vdd 0 {vdd}
 
-* Staircase: 0, 20, 22, 24 dBm available, 4.5 us a step after 100 ns
-* Each source adds the next step in phase, since every delay is whole periods
+* Staircase: 0, 20, 22, 24 dBm available, 1.2 us a step after 100 ns
+* Each source adds the next step in phase, since every delay is whole periods.
+* A step spans about three select-bus time constants. H reaches the shunt gate
+* only far above 20 dBm, so its own 2 us is not waited for; the post script
+* prints what still moves at each step's end.
 vstep0 tone1 0 sin(0 0.6325 0.9e9)
 vstep1 tone2 tone1 sin(0 5.6921 0.9e9 100n)
-vstep2 tone3 tone2 sin(0 1.6376 0.9e9 4.6u)
-vstep3 tone tone3 sin(0 2.0616 0.9e9 9.1u)
+vstep2 tone3 tone2 sin(0 1.6376 0.9e9 1.3u)
+vstep3 tone tone3 sin(0 2.0616 0.9e9 2.5u)
 
 * Ports through 50 ohm and pads
 rtx tone tx 50
@@ -32,7 +35,7 @@ xdut ant tx rx txen rxen vdd 0 riesel_guard
 .control
 set num_threads=1
 save v(ant) v(tx) v(tone) v(xdut.grx_series) v(xdut.gtx_shunt) v(xdut.f1) v(xdut.f2) v(xdut.f3) v(xdut.f4) v(xdut.f5) v(xdut.fh) v(xdut.xdetector.h)
-tran 30p 13.6u 0 30p
+tran 30p 3.7u 0 30p
 write p1db.raw v(ant) v(tx) v(tone) v(xdut.grx_series) v(xdut.gtx_shunt) v(xdut.f1) v(xdut.f2) v(xdut.f3) v(xdut.f4) v(xdut.f5) v(xdut.fh) v(xdut.xdetector.h)
 .endc
 .end

@@ -10,10 +10,22 @@ from measure import raw, rf  # noqa: E402
 
 FREQUENCY = 0.9e9
 FIRST = 100e-9
-STEP = 4.5e-6
+STEP = 1.2e-6
 POWERS = [0, 20, 22, 24]
 PERIODS = 20
 GATES = ["f1", "f2", "f3", "f4", "f5"]
+
+# Nodes whose DC shift is printed: H, both select buses, every RX gate
+NODES = {
+    "h": "v(xdut.xdetector.h)",
+    "bus": "v(xdut.grx_series)",
+    "shunt_bus": "v(xdut.gtx_shunt)",
+    "fh": "v(xdut.fh)",
+}
+NODES.update({gate: f"v(xdut.{gate})" for gate in GATES})
+
+# Earlier window for the drift at a step's end
+DRIFT_LEAD = 200e-9
 
 
 def step_end(index):
@@ -28,7 +40,7 @@ def main():
         raise raw.RawError("p1db transient stopped before its last step")
 
     # Measure each step over its last periods
-    inputs, gains, means = [], [], []
+    inputs, gains, means, drifts = [], [], [], []
     for index, power in enumerate(POWERS):
         stop = step_end(index)
         start = stop - PERIODS / FREQUENCY
@@ -37,10 +49,19 @@ def main():
         available = rf.available_dbm(abs(source))
         inputs.append(available)
         gains.append(rf.dbm_from_peak(abs(output)) - available)
-        nodes = {"h": "v(xdut.xdetector.h)", "bus": "v(xdut.grx_series)"}
-        nodes.update({gate: f"v(xdut.{gate})" for gate in GATES})
-        means.append({name: rf.mean(time, run[vector], start, stop) for name, vector in nodes.items()})
+        means.append({name: rf.mean(time, run[vector], start, stop) for name, vector in NODES.items()})
         print(f"p1db post: {available:6.2f} dBm in, gain {gains[-1]:7.3f} dB", file=sys.stderr)
+
+        # Compare with a window 200 ns earlier to show what is still moving
+        if index > 0:
+            earlier = {name: rf.mean(time, run[vector], start - DRIFT_LEAD, stop - DRIFT_LEAD)
+                       for name, vector in NODES.items()}
+            slopes = {name: 1e-3 * abs(means[-1][name] - earlier[name]) / DRIFT_LEAD
+                      for name in NODES}
+            node, slope = rf.worst(slopes)
+            drifts.append(slope)
+            print(f"p1db post: {node} still moves {slope:.1f} mV/us at the step's end",
+                  file=sys.stderr)
 
     # Interpolate the 1 dB point
     point = rf.compression_point(inputs, gains)
@@ -53,14 +74,15 @@ def main():
     # Report the drop and the DC shifts at 20 dBm
     at20 = POWERS.index(20)
     print(f"gain_drop_20dbm_db = {gains[0] - gains[at20]:.4f}")
-    print(f"h_shift_20dbm_mv = {1e3 * (means[at20]['h'] - means[0]['h']):.3f}")
-    print(f"bus_shift_20dbm_mv = {1e3 * (means[at20]['bus'] - means[0]['bus']):.3f}")
+    for name in ("h", "bus", "shunt_bus", "fh"):
+        print(f"{name}_shift_20dbm_mv = {1e3 * (means[at20][name] - means[0][name]):.3f}")
     shifts = {gate: 1e3 * abs(means[at20][gate] - means[0][gate]) for gate in GATES}
     for gate in GATES:
         print(f"{gate}_shift_20dbm_mv = {1e3 * (means[at20][gate] - means[0][gate]):.3f}")
     gate, shift = rf.worst(shifts)
     print(f"gate_shift_max_20dbm_mv = {shift:.3f}")
     print(f"p1db post: largest gate shift on {gate}", file=sys.stderr)
+    print(f"drift_20dbm_mv_us = {drifts[at20 - 1]:.2f}")
 
 
 if __name__ == "__main__":

@@ -134,3 +134,244 @@ Second round
      - threshold_v is the ANT peak of a 0.9 and a 1.8 GHz tone, raised until the settled mean of
        the RX series bus or of any RX series gate has risen by 20 mV.
      - det bench (rows det_margin, det_margin_mc, det_threshold)
+
+Second round: the first cut's results
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - Zap at tt: ANT peaks at 13.3 V (12.4 to 14.6 V over the corners); the top RX series
+       device is a source follower and the tap-fed gates reach only about 2.1 V of V_GS.
+     - blocks esd_ant, esd_pair
+     - Open in the product. The frequency-fed arm (design notes, "The zap clamp on frequency
+       feeds") brings ANT to 5.5 to 6.35 V; it is not the product yet because its RF rows fail.
+     - esd bench at every corner (esd_ant, esd_pair); pending: riesel_guard:spec:esd_ant
+   * - R2
+     - TX at 20 dBm: the RX series gate means rise 0.4 V; the isolating diodes between string
+       taps and RF-swinging gates rectify.
+     - blocks det_margin
+     - Open in the product. The frequency-fed arm has no diode from H or a quiet node to any RX
+       gate.
+     - det bench with tones at every corner and ten samples at ff_hot (det_margin,
+       det_margin_mc)
+   * - R3
+     - Zap at tt: the deep n-well bias resistors charge the floating VDD to about 7 V, and the
+       unpowered drivers drain H through the select resistors (tau 0.58 to 0.94 us).
+     - blocks hold_tau, esd_pair
+     - Open in the product. In the frequency-fed arm VDD stays under 0.9 V and H drives only
+       gates; hold_tau is 1.6 to 2.5 us there.
+     - esd bench 5 us past the pulse, hold_rise_v beside hold_tau_us (hold_tau)
+   * - R4
+     - Zap at tt: impact-ionisation current in the saturated top device lifts its p-well through
+       50 kohm and puts 16.8 V across its deep n-well.
+     - blocks esd_pair
+     - Open in the product. The frequency-fed arm's top body resistor is 600 ohm, its p-well
+       takes node 2, and its deep n-well is fed to 0.6 of ANT.
+     - esd pair table over transistors, wells, resistor bodies and MIM plates (esd_pair)
+   * - R5
+     - RX mode, ss_hot, 1.8 GHz: return loss 9.03 dB (1.40 pF).
+     - blocks ant_rl
+     - Open. The bound module prints each candidate's antenna capacitance in both modes with MIM
+       plates, the return loss and the spiral's window; the spiral has not been simulated.
+     - sp at every corner (ant_rl); tools/bound.py; pending: riesel_guard:spec:ant_rl
+   * - R6
+     - p1db and det printed no figure at two or three corners (collapsed time steps on p-well
+       nodes).
+     - blocks tx_p1db, det_margin, det_threshold
+     - Done: the well diodes' sidewall charge is joined to the bottom junction's
+       (benches/wells.py); the p1db steps are shorter.
+     - every row prints at every corner in CI; CI prints each bench's time
+   * - R7
+     - RX mode, ss_hot: .noise gives 0.40 dB, below the passive bound of about 0.7 dB.
+     - degrades the truth of rx_nf
+     - The nf bench prints the passive bound from its own run beside the .noise figure, and the
+       README says which is which.
+     - nf bench at every corner (rx_nf)
+
+Second round: hand calculations on the revised zap plan
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - Z1
+     - Zap at ss_cold with diode-string feeds: a feed's drop at 1 mA is 1.6 to 2.3 times its
+       ff_hot threshold, so ANT reaches about 6.8 V on the plateau and 8.3 V in the edge, and H
+       ends near 0.4 V.
+     - blocks esd_ant, hollows hold_tau
+     - Frequency feeds replace the amplitude feeds (branch arm). The esd bench prints H's rise
+       at the pulse's end beside the fitted hold.
+     - esd bench at ss_cold (hold_rise_v, hold_tau_us)
+   * - Z2
+     - Zap at tt and ss_hot: a saturated 1.5 mm top device at V_DS 3.0 to 3.4 V passes 8 to 30
+       mA of body current.
+     - blocks esd_pair
+     - Open in the product; the branch arm's top device is 3 mm on 600 ohm.
+     - esd pair table (esd_pair)
+   * - Z3
+     - Zap at any corner: the off TX series top gate drains through 215 kohm and leaves 4.8 to
+       5.5 V from drain to gate.
+     - blocks esd_pair
+     - Open in the product. On the branch the TX series gate resistors are 1 Mohm and the worst
+       TX series pair is 3.5 V.
+     - esd pair table (esd_pair); mode bench (function)
+   * - Z4
+     - Zap at ANT = 6 V: the top string unit's p-well sits within a unit of ANT and conducts
+       into its deep n-well.
+     - blocks esd_pair
+     - On the branch the upper three string units take their p-wells from tap 4. The esd post
+       script reports every well junction's forward bias as esd.well_forward_max_v.
+     - esd_wells row (new); pending: riesel_guard:spec:esd_wells
+   * - Z5
+     - RX mode, ss_hot: the narrowest single shunt that carries 1.2 A leaves about 1.42 pF; a 3
+       mm bottom device gives 7 to 8 dB.
+     - blocks ant_rl or esd_ant
+     - Open; the bound module sums both modes' capacitance per candidate.
+     - tools/bound.py; sp and esd at ss_hot
+   * - Z6
+     - CI time: four p1db corners of about 10 minutes each.
+     - risks the 30 minute aim
+     - Power steps shortened to about 1.2 us.
+     - CI log with each bench's time
+
+Second round: hand calculations on the frequency feeds
+------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - F1
+     - From the kit's output curves a 1.5 mm device drops 0.54 to 0.97 V at V_GS 3.3 V and 1.2
+       A, so the first cut's widths give 5.9 to 8.7 V even with ideal gates.
+     - blocks esd_ant; conflicts with ant_rl
+     - The bound module takes each drop from the output curves per corner; the branch arm is 3
+       mm over four of 2.5 mm with a 1.5 mm shunt.
+     - tools/bound.py; esd and sp at ff_hot and ss_hot
+   * - F2
+     - Zap at ss_cold: the feeds' current lifts the unpowered select bus to about 0.6 of ANT.
+     - blocks esd_pair
+     - Branch arm: zap-only nfet paths from each bus to VSS (0.2 to 0.45 V on the bus in a zap).
+     - esd bench bus voltage and pair table
+   * - F3
+     - One (R_k + R_G) C_k cannot serve the plateau, the edge and the mode change.
+     - blocks esd_ant and function; risks tx_p1db
+     - Open: on the branch the mode loss 1 us after a select edge is 32 dB (X1).
+     - mode bench at every corner (function); esd ANT peak in the edge
+   * - F4
+     - A threshold string of wide units at 0.1 to 1 uA: ss_cold drops 1.55 to 1.76 times its
+       ff_hot threshold, so H does not charge in a clamped zap.
+     - blocks det_threshold, hollows hold_tau
+     - Branch arm: H charges through a diode from the fast path's gate, which a resistor ratio
+       sets at every corner; the string sets the threshold only.
+     - det bench at ss_cold; esd hold_rise_v
+   * - F5
+     - Each R_k has one end at ANT and its body on VSS, 5.9 to 8.7 V.
+     - blocks esd_pair
+     - The esd post script probes resistor ends against their bodies and MIM plates. On the
+       branch every lifted resistor sits over the deep n-well.
+     - esd pair table over every device (esd_pair)
+
+Feasibility run of the frequency feeds
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - V1
+     - ANT peaks at 4.98 V (tt) to 5.87 V (ff_hot) on an idealised arm; the top device runs
+       saturated.
+     - threatens esd_ant
+     - Taken: ff_hot is the worst corner on the branch arm too (6.35 V on the plateau).
+     - tools/bound.py; esd at ff_hot
+   * - V2
+     - TX at ff_hot: the feeds add 0.2 to 0.4 dB of TX loss, and at 1 kohm double the bottom
+       gate's swing.
+     - threatens tx_il, tx_p1db, det_margin
+     - Branch arm: low R_k only on the upper gates, 2.2 kohm on the bottom gate. Not yet
+       measured apart from the MIM plates' loss.
+     - sp and p1db at ff_hot; share bench
+   * - V3
+     - Fixed ratios put the bottom device's V_GS at 3.63 V and the shunt's at 3.80 V at ff_hot.
+     - blocks esd_pair
+     - Branch arm: ratios of 0.82 (bottom gate) and 0.59 (shunt); their V_GS stay under 3.1 V.
+     - esd pair table at ff_hot and ss_cold
+   * - V4
+     - Zap at ss_cold: 'timestep too small' at a p-well node under trapezoidal integration.
+     - voids the row at that corner
+     - The cause was the well diodes' sidewall charge, mended in benches/wells.py; the benches
+       stay trapezoidal.
+     - every row printing at every corner
+   * - V5
+     - A shunt spiral at ANT: the kit's 9.9 nH through 2 x 20 pF gives 10.1 dB in RX but 8.2 dB
+       in TX.
+     - the plan's both modes held for neither
+     - Not built. The bound module prints the spiral's window for each candidate.
+     - pending: ant_match
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - X1
+     - Powered: tying a feed node to a bus loads ANT or draws VDD/R_k.
+     - blocks tx_il, iso, tx_p1db, rx_nf, function, idd
+     - No feed node is tied to a bus on the branch. Its mode-change settling is too slow (32 dB
+       at 1 us); a powered-only gate path and a lower select resistor are open.
+     - mode bench at every corner; idd
+   * - X2
+     - The MIMs' met3 plates (0.6% of each MIM) close the spiral's window.
+     - blocks ant_rl
+     - Every MIM on the branch carries its plate as an explicit capacitor; they put about 1.65
+       pF on ANT there, which by their sum explains most of its 3.6 dB return loss.
+     - sp at every corner; tools/bound.py window
+   * - X3
+     - The model needs the spiral branch and the on stack's chain capacitance to hold 0.3 dB.
+     - blocks model_rx_il
+     - Not built.
+     - pending: model
+   * - X4
+     - Zap at ff_hot: node 1 carries every drop below it, and a floating deep n-well settles
+       near the mean of its p-wells.
+     - blocks esd_pair and the well check
+     - Branch: deep n-well fed to 0.6 of ANT and the top p-well from node 2. The first
+       nanosecond still forward-biases the top p-wells by 0.64 to 0.86 V.
+     - esd_wells row at every corner; tools/bound.py node-1 budget
+   * - X5
+     - Zap at ff_hot: through a diode from H to a feed-driven gate, H drains in about 0.35 us.
+     - blocks hold_tau
+     - Branch: H drives only the zap-only paths' gates, and no p-well sits on H.
+     - esd bench at every corner (hold_tau, hold_rise_v)

@@ -49,6 +49,8 @@ UNIT_DNW_PERIMETER = 8.0
 # Sweeps and probes
 RON_VDS = 0.01
 RON_GATE_VOLTAGES = [1.8, 2.1, 2.4, 2.7, 3.0, 3.3]
+OUTPUT_GATE_SWEEP = (0.5, 3.3, 0.1)
+OUTPUT_DRAIN_SWEEP = (0.0, 3.3, 0.05)
 IDSAT_GATE_VOLTAGES = [1.8, 2.2, 2.6, 3.0, 3.3]
 AC_FREQUENCIES = [0.9e9, 1.8e9]
 FLOAT_RESISTANCE = 10e6
@@ -128,6 +130,17 @@ def header(corner):
     return "\n".join(lines)
 
 
+def sweep(start_stop_step):
+    """ngspice dc sweep arguments."""
+    return " ".join(f"{value:g}" for value in start_stop_step)
+
+
+def sweep_axis(start_stop_step):
+    """Points of an ngspice dc sweep, rounded to 1 uV."""
+    start, stop, step = start_stop_step
+    return np.round(np.arange(start, stop + step / 1e3, step), 6)
+
+
 def control(body):
     return ".control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\n" + body + "\n.endc\n.end\n"
 
@@ -148,7 +161,7 @@ wrdata ron.txt i(vd)
 alter vd dc={vdd / 2:g}
 dc vg 0 {vdd:g} 0.005
 wrdata gmid.txt i(vd)
-dc vd 0 3.3 0.05 vg 1.8 3.3 0.1
+dc vd {sweep(OUTPUT_DRAIN_SWEEP)} vg {sweep(OUTPUT_GATE_SWEEP)}
 wrdata output.txt i(vd)
 .endc
 .end
@@ -400,8 +413,8 @@ def dc_tables(folder, corner):
     gm_vgs, gm_current = gmid["v-sweep"], -gmid["i(vd)"]
     conducting = gm_vgs >= 0.05
     output = read_wrdata(folder / "output.txt")
-    vds_axis = np.round(np.arange(0, 3.3 + 1e-9, 0.05), 6)
-    gate_axis = np.round(np.arange(1.8, 3.3 + 1e-9, 0.1), 6)
+    vds_axis = sweep_axis(OUTPUT_DRAIN_SWEEP)
+    gate_axis = sweep_axis(OUTPUT_GATE_SWEEP)
     id_grid = -output["i(vd)"]
     if id_grid.size != vds_axis.size * gate_axis.size:
         raise TableError(f"{folder}: output sweep has {id_grid.size} points")
