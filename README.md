@@ -28,12 +28,12 @@ ten mismatch samples at ff_hot. A row that failed is listed in `signoff/pending`
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| RX noise figure at 1.8 GHz (nf) | at most 1.6 dB | 0.40 dB | ss_hot | met |
-| RX noise figure, stretch | at most 1.2 dB | 0.40 dB | ss_hot | met |
+| RX noise figure at 1.8 GHz (nf) | at most 1.6 dB | 0.43 dB | ss_hot | met |
+| RX noise figure, stretch | at most 1.2 dB | 0.43 dB | ss_hot | met |
 | TX insertion loss at 1.8 GHz (sp) | at most 1.5 dB | 0.95 dB | ss_hot | met |
 | ANT to RX isolation in TX mode at 1.8 GHz (sp) | at least 20 dB | 54.6 dB | ss_hot | met |
 | antenna return loss, both modes, 0.9 to 1.8 GHz (sp) | at least 10 dB | 9.03 dB | ss_hot | missed (RX mode; also tt, ss_cold) |
-| TX input 1 dB compression at 0.9 GHz (p1db) | at least 20 dBm | 21.15 dBm | ss_hot | met |
+| TX input 1 dB compression at 0.9 GHz (p1db) | at least 20 dBm | 21.16 dBm | ss_hot | met |
 | zap: antenna peak (esd) | at most 6 V | 14.58 V | ss_hot | missed |
 | zap: largest terminal pair, transistors, wells, resistor bodies and MIM plates (esd) | at most 3.6 V | 17.59 V | tt | missed |
 | zap: largest well-junction forward bias (esd, project row) | at most 0.5 V | 0.92 V | ss_cold | missed |
