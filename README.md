@@ -2,21 +2,24 @@
 
 riesel-guard is the single-pole double-throw transmit/receive antenna switch of a 900 and 1800 MHz
 cellular-IoT transceiver on SKY130. It carries a 20 dBm TX signal to the antenna, gives the
-receiver a low-loss path, and is meant to take a positive zap on the antenna through its own RX
-transistors, which an all-NMOS detector turns on. Every switch transistor is a stacked nfet_01v8
-in deep n-well with its own res_high_po gate and body resistors. The design ports the stacked
+receiver a low-loss path, and takes a positive zap on the antenna through its own RX
+transistors, which frequency feeds from the antenna and an all-NMOS detector turn on. Every
+switch transistor is a stacked nfet_01v8 in deep n-well with its own res_high_po gate resistor
+and, apart from the top RX series device, whose p-well sits on the node below it, its own body
+resistor. The design ports the stacked
 series-shunt switch and the transient detector of the 0.18 um thesis "ESD Protection Design of
 900-1800 MHz High-Power CMOS T/R Switch for GSM Cellular Applications" (chapter 3, type 1) to
 SKY130's 1.8 V devices.
 
 ```
-            TX o---[tx_series 3 x 0.5 mm]---+---[rx_series 5 x 1.5 mm]---o RX
-                |                           |                         |
-          [tx_shunt 6 x 0.3 mm]            ANT               [rx_shunt 1.2 mm]
-                |                           |                         |
-               VSS                     [detector]--DS1..DS5, DH--> RX gates
+            TX o---[tx_series 3 x 0.5 mm]---+---[rx_series 3 mm + 4 x 2.5 mm]---o RX
+                |                           |                                |
+          [tx_shunt 6 x 0.3 mm]            ANT---[ant_match 5.8 nH]    [rx_shunt 1.5 mm]
+                |                           |                                |
+               VSS                     [detector]--feeds R_k, C_k--> RX gates
 TXEN -> [seldrv] -> TX series gates, RX shunt gate (each through its own resistor)
 RXEN -> [seldrv] -> RX series gates, TX shunt gates (each through its own resistor)
+rx_core = rx_series + rx_shunt + detector, drawn (layout/rx_core.py)
 ```
 
 ## Results
@@ -28,14 +31,15 @@ ten mismatch samples at ff_hot. A row that failed is listed in `signoff/pending`
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| RX noise figure at 1.8 GHz (nf) | at most 1.6 dB | 0.40 dB | ss_hot | met |
-| RX noise figure, stretch | at most 1.2 dB | 0.40 dB | ss_hot | met |
+| RX noise figure at 1.8 GHz (nf) | at most 1.6 dB | 0.43 dB | ss_hot | met |
+| RX noise figure, stretch | at most 1.2 dB | 0.43 dB | ss_hot | met |
 | TX insertion loss at 1.8 GHz (sp) | at most 1.5 dB | 0.95 dB | ss_hot | met |
 | ANT to RX isolation in TX mode at 1.8 GHz (sp) | at least 20 dB | 54.6 dB | ss_hot | met |
 | antenna return loss, both modes, 0.9 to 1.8 GHz (sp) | at least 10 dB | 9.03 dB | ss_hot | missed (RX mode; also tt, ss_cold) |
-| TX input 1 dB compression at 0.9 GHz (p1db) | at least 20 dBm | 21.15 dBm | ss_hot | met |
+| TX input 1 dB compression at 0.9 GHz (p1db) | at least 20 dBm | 21.16 dBm | ss_hot | met |
 | zap: antenna peak (esd) | at most 6 V | 14.58 V | ss_hot | missed |
-| zap: largest terminal pair (esd) | at most 3.6 V | 16.79 V | tt | missed |
+| zap: largest terminal pair, transistors, wells, resistor bodies and MIM plates (esd) | at most 3.6 V | 17.59 V | tt | missed |
+| zap: largest well-junction forward bias (esd, project row) | at most 0.5 V | 0.92 V | ss_cold | missed |
 | zap: every RX device conducting (esd) | at most 10 ns | 3.60 ns | ff_hot | met |
 | hold node time constant (esd) | at least 1 us | 0.58 us | ff_hot | missed |
 | detector margin at 20 dBm (det) | at least 0 V | -2.19 V | ss_cold | missed at every corner |
@@ -51,6 +55,19 @@ the detector lifts the RX gates below 20 dBm. At ss_cold, and in four of the ten
 at ff_hot, a gate or the bus already rose 20 mV at the det bench's lowest step, so the threshold
 there (0.75 V) and its margin are ceilings. The model row has no figure because the model is not
 built yet. `doc/design_notes.rst` reads the zap device by device and explains both.
+
+An RX arm rebuilt on frequency feeds, kept on the `frequency-feeds` branch and not yet the
+product, brings the zap to 5.49 V at tt, 5.59 V at ss_cold, 5.82 V at ss_hot and 6.35 V at ff_hot
+with every pair under 3.6 V, but its MIM plates load the antenna and its gates settle too slowly
+after a select edge; the design notes give its figures and what is left. `make bound` prints the
+zap bound of each candidate sizing from the kit's output curves (a hand model, not a simulation).
+
+The nf bench prints two figures at 1.8 GHz in RX mode. `rx_nf_1g8_db`, the row's figure, is
+ngspice's .noise figure with both ports referred to 290 K. `rx_nf_passive_1g8_db` is the figure
+that a passive network reaches at the corner's temperature, 1 + (1/G_A - 1) T/T0, from the same
+deck's available gain. The kit's nfet_01v8 makes only 78 to 83% of its thermal noise at
+V_DS = 0, so .noise reads 0.07 to 0.09 dB low; quote the passive figure. See "RX noise figure
+below the passive bound" in `doc/design_notes.rst`.
 
 ## Ports
 
@@ -87,7 +104,7 @@ While you design, run one bench at one corner with `make sim BENCH=sp CORNER=tt`
 | ip/ | one hand-written subcircuit a block; riesel_guard.spice only instantiates them |
 | benches/ | ngspice decks and their Python post scripts |
 | measure/ | the measurement code the post scripts use (raw reader, S-parameters, loss, compression) |
-| tools/ | kit tables (kit_tables.py) and first-cut sizing (sizing.py) |
+| tools/ | kit tables (kit_tables.py), first-cut sizing (sizing.py) and the zap bound (bound.py) |
 | tables/ | kit tables per corner, generated by tools/kit_tables.py |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table and design notes |
@@ -98,11 +115,11 @@ While you design, run one bench at one corner with `make sim BENCH=sp CORNER=tt`
 | bench | analysis | figures |
 |---|---|---|
 | sp | AC, both modes, 0.5 to 3 GHz, three excited ports; scikit-rf reads the runs | TX and RX loss, isolation, antenna return loss |
-| nf | .noise at 1.8 GHz in RX mode, source at 290 K, noiseless load | RX noise figure |
+| nf | .noise at 1.8 GHz in RX mode, ports referred to 290 K, noiseless load, and AC for the available gain | RX noise figure from .noise and the passive bound |
 | share | AC at 0.9 GHz in TX mode | each off device's swing share and gate offset |
 | arms | AC of each arm alone at 1.8 GHz | shunt capacitance and on-resistance of each stack |
-| p1db | transient at 0.9 GHz, TX mode, detector live, 0/20/22/24 dBm steps of 4.5 us | input 1 dB compression, bus and gate shifts |
-| esd | 1.2 A, 100 ns zap into ANT, every other pin floating | ANT peak, largest terminal pair, turn-on time, hold time constant |
+| p1db | transient at 0.9 GHz, TX mode, detector live, 0/20/22/24 dBm steps of 1.2 us | input 1 dB compression, bus and gate shifts, drift at each step's end |
+| esd | 1.2 A, 100 ns zap into ANT, every other pin floating | ANT peak, largest terminal pair, well-junction forward bias, turn-on time, H's rise and hold time constant |
 | det | TX tone raised in steps, TX mode, powered | detector threshold and margin, string drop |
 | idd | transient in TX, RX and isolation modes | supply current |
 | mode | transient TX to RX to TX with tones | loss 1 us after each select edge |
