@@ -1,7 +1,8 @@
 * RX core
-* The RX series stack, the RX shunt device and the zap detector, drawn as one cell.
 
 .subckt rx_core ANT RX GSERIES GSHUNT ZDNW VDD VSS
+
+* drawn as one cell
 xrxseries ANT RX GSERIES f1 f2 f3 f4 f5 upper mid ZDNW VSS rx_series
 xrxshunt RX GSHUNT fh VDD VSS rx_shunt
 xdetector ANT f1 f2 f3 f4 f5 fh GSERIES GSHUNT upper mid ZDNW hold VDD VSS detector
@@ -23,6 +24,8 @@ xcf1 ANT n1 sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 ccf1 n1 VSS 10f
 
 * 2.5 mm: 1.2 A at V_GS 3 V with about 0.5 V
+* Its p-well takes the middle node, under its source, so that no p-well of
+* the stack sits above node 2 in a zap.
 xm2 d2 F2 UPPER b2 sky130_fd_pr__nfet_01v8 w=100 nf=20 l=0.15 ad=14.5 as=15.95 pd=5.8 ps=16.38 m=25
 xrg2 G F2 DNW sky130_fd_pr__res_high_po w=0.35 l=39.2
 xrb2 b2 MID DNW sky130_fd_pr__res_high_po w=0.35 l=4.06
@@ -104,7 +107,7 @@ cwrx RX VSS 10f
 * Every resistor here with an end that a zap lifts sits over the deep n-well,
 * its body, which stays within 3.6 V of both ends.
 * Upper gates swing near ANT in TX, so a low R_k costs little there:
-* 0.5, 0.7 and 1 kohm give 2 to 4 ns edges and w R_k C_g of 12 to 21.
+* 0.5, 0.7 and 1 kohm give 2 to 4 ns edges and w R_k C_g,off of 7 to 12.
 xrk1 ANT k1 DNW sky130_fd_pr__res_high_po w=1.41 l=0.96
 xck1 k1 F1 sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5
 cpk1 F1 VSS 72f
@@ -151,8 +154,8 @@ xrqf pf VSS DNW sky130_fd_pr__res_high_po w=0.35 l=9.08
 xcqf pf VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * Bus paths to VSS, on only in a zap
-* Each bus takes 0.2 to 1 mA from the feeds through R_G; 50 um keeps it
-* under 0.1 V once its gate passes 1 V.
+* Each bus takes 0.2 to 1 mA from the feeds through R_G; 50 um holds it
+* under 0.05 V on the plateau. It peaks near 0.3 V in the edge, before P rises.
 xpseries BSERIES p VSS VSS sky130_fd_pr__nfet_01v8 w=50 nf=10 l=0.15 ad=7.25 as=8.7 pd=2.9 ps=13.48 m=1
 xpshunt BSHUNT p VSS VSS sky130_fd_pr__nfet_01v8 w=20 nf=4 l=0.15 ad=2.9 as=4.35 pd=1.16 ps=11.74 m=1
 xhseries BSERIES H VSS VSS sky130_fd_pr__nfet_01v8 w=50 nf=10 l=0.15 ad=7.25 as=8.7 pd=2.9 ps=13.48 m=1
@@ -175,8 +178,8 @@ xcq p VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 xdp p p H p sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58
 
 * Threshold string, seven 5 um units from ANT to H
-* At 1 uA a unit drops 0.48 V at ff_hot, so H moves only above about 3.4 V of
-* ANT peak. The upper three units take their p-wells from tap 4, which keeps
+* At 1 uA a unit drops 0.48 V at ff_hot (kit table), so the string draws under
+* 1 uA below about 3.4 V of ANT peak. The upper three units take their p-wells from tap 4, which keeps
 * every string p-well within a junction of the deep n-well in a zap.
 xs1 ANT ANT t1 t4 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58
 xs2 t1 t1 t2 t4 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58

@@ -24,50 +24,53 @@ rx_core = rx_series + rx_shunt + detector, drawn (layout/rx_core.py)
 
 ## Results
 
-These figures come from the schematic (junction areas, kit well diodes, estimated wire
-capacitance and strap resistance) in one sign-off run, `bash .ci/run` on a clean clone on
+These figures come from one sign-off run, `bash .ci/run` on a clean clone of commit 411cc48 on
 2026-12-21, at the four locked corners (tt; ss_hot and ss_cold at 1.62 V; ff_hot at 1.98 V) and
-ten mismatch samples at ff_hot. A row that failed is listed in `signoff/pending` with its reason.
+ten mismatch samples at ff_hot. The riesel_guard rows judge the schematic (junction areas, kit
+well diodes, estimated wire capacitance and strap resistance); the rx_core row judges the drawn
+RX core's extracted layout with wire resistance. A row that failed is listed in `signoff/pending`
+with its reason.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| RX noise figure at 1.8 GHz (nf) | at most 1.6 dB | 0.43 dB | ss_hot | met |
-| RX noise figure, stretch | at most 1.2 dB | 0.43 dB | ss_hot | met |
-| TX insertion loss at 1.8 GHz (sp) | at most 1.5 dB | 0.95 dB | ss_hot | met |
-| ANT to RX isolation in TX mode at 1.8 GHz (sp) | at least 20 dB | 54.6 dB | ss_hot | met |
-| antenna return loss, both modes, 0.9 to 1.8 GHz (sp) | at least 10 dB | 9.03 dB | ss_hot | missed (RX mode; also tt, ss_cold) |
-| TX input 1 dB compression at 0.9 GHz (p1db) | at least 20 dBm | 21.16 dBm | ss_hot | met |
-| zap: antenna peak (esd) | at most 6 V | 14.58 V | ss_hot | missed |
-| zap: largest terminal pair, transistors, wells, resistor bodies and MIM plates (esd) | at most 3.6 V | 17.59 V | tt | missed |
-| zap: largest well-junction forward bias (esd, project row) | at most 0.5 V | 0.92 V | ss_cold | missed |
-| zap: every RX device conducting (esd) | at most 10 ns | 3.60 ns | ff_hot | met |
-| hold node time constant (esd) | at least 1 us | 0.58 us | ff_hot | missed |
-| detector margin at 20 dBm (det) | at least 0 V | -2.19 V | ss_cold | missed at every corner |
-| detector margin under mismatch (det) | at least 0 V | -2.15 V | ff_hot, sample 7 | missed in all ten samples |
-| detector threshold (det) | at most 6 V | 1.29 V | ff_hot | met |
-| supply current (idd) | at most 1 uA | 0.17 uA | tt | met |
-| whole-circuit loss 1 us after each select edge, tt (mode) | at most 2 dB | 0.86 dB | tt | met |
-| the same at every corner (mode) | at most 2 dB | 1.11 dB | ss_hot | met |
+| RX noise figure at 1.8 GHz (nf, .noise) | at most 1.6 dB | 0.69 dB | ss_hot | met |
+| RX noise figure, stretch | at most 1.2 dB | 0.69 dB | ss_hot | met |
+| TX insertion loss at 1.8 GHz (sp) | at most 1.5 dB | 1.22 dB | ss_hot | met |
+| ANT to RX isolation in TX mode at 1.8 GHz (sp) | at least 20 dB | 52.1 dB | ss_hot | met |
+| antenna return loss, both modes, 0.9 to 1.8 GHz (sp) | at least 10 dB | 5.64 dB | ff_hot | missed at every corner |
+| TX input 1 dB compression at 0.9 GHz (p1db) | at least 20 dBm | above 23.98 dBm | every corner | met (no 1 dB compression up to the last step) |
+| zap: antenna peak (esd) | at most 6 V | 7.15 V | ff_hot | missed at ss_hot and ff_hot |
+| zap: largest terminal pair, transistors, wells, resistor bodies and MIM plates (esd) | at most 3.6 V | 4.87 V | ff_hot | missed at tt, ss_hot and ff_hot |
+| zap: largest well-junction forward bias (esd, project row) | at most 0.5 V | 0.85 V | ss_cold | missed at every corner |
+| zap: every RX device conducting (esd) | at most 10 ns | 3.46 ns | ss_hot | met |
+| hold node time constant (esd) | at least 1 us | 1.61 us | ff_hot | met |
+| detector margin at 20 dBm (det) | at least 0 V | -1.64 V | tt | missed at every corner |
+| detector margin under mismatch (det) | at least 0 V | -1.37 V | ff_hot, sample 1 | missed in all ten samples |
+| detector threshold (det) | at most 6 V | 2.24 V | ss_cold | met |
+| supply current (idd) | at most 1 uA | 0.004 uA | tt | met |
+| whole-circuit loss 1 us after each select edge, tt (mode) | at most 2 dB | 1.09 dB | tt | met |
+| the same at every corner (mode) | at most 2 dB | 1.59 dB | ss_hot | met |
 | model against transistors, RX loss | at most 0.3 dB | no figure | | the model is not built yet |
+| drawn RX core alone: RX noise figure at 1.8 GHz (rx_core, extracted) | at most 1.6 dB | 0.95 dB | ss_hot | met; DRC clean, LVS matched |
 
-The zap does not clamp yet: the RX arm conducts within 3.6 ns but ANT rises to 12.4 to 14.6 V, and
-the detector lifts the RX gates below 20 dBm. At ss_cold, and in four of the ten mismatch samples
-at ff_hot, a gate or the bus already rose 20 mV at the det bench's lowest step, so the threshold
-there (0.75 V) and its margin are ceilings. The model row has no figure because the model is not
-built yet. `doc/design_notes.rst` reads the zap device by device and explains both.
-
-An RX arm rebuilt on frequency feeds, kept on the `frequency-feeds` branch and not yet the
-product, brings the zap to 5.49 V at tt, 5.59 V at ss_cold, 5.82 V at ss_hot and 6.35 V at ff_hot
-with every pair under 3.6 V, but its MIM plates load the antenna and its gates settle too slowly
-after a select edge; the design notes give its figures and what is left. `make bound` prints the
-zap bound of each candidate sizing from the kit's output curves (a hand model, not a simulation).
+The RX arm takes the zap through frequency feeds from ANT to every RX gate. ANT stays under 6 V
+at tt and ss_cold and reaches 6.57 V at ss_hot and 7.15 V at ff_hot, where the top RX series
+device, whose gate cannot rise above ANT, runs saturated. The detector's hold node H moves under
+1 mV at 20 dBm, but the top RX series gate's mean rises 20 mV at 1.1 to 2.2 V of ANT peak under a
+1.8 GHz tone, and the detector margin counts that node. The kit spiral at ANT that brings the RX
+loss at 1.8 GHz to 1.1 to 1.4 dB costs the 900 MHz band: there the TX path loses 2.8 to 3.2 dB
+and the RX path 2.1 to 2.4 dB (sp bench, not a row). `doc/design_notes.rst` reads the zap device
+by device and records each attempt.
 
 The nf bench prints two figures at 1.8 GHz in RX mode. `rx_nf_1g8_db`, the row's figure, is
 ngspice's .noise figure with both ports referred to 290 K. `rx_nf_passive_1g8_db` is the figure
 that a passive network reaches at the corner's temperature, 1 + (1/G_A - 1) T/T0, from the same
-deck's available gain. The kit's nfet_01v8 makes only 78 to 83% of its thermal noise at
-V_DS = 0, so .noise reads 0.07 to 0.09 dB low; quote the passive figure. See "RX noise figure
-below the passive bound" in `doc/design_notes.rst`.
+deck's available gain: 0.44 to 0.73 dB over the corners. The kit's nfet_01v8 makes only 78 to 83%
+of its thermal noise at V_DS = 0, so .noise reads 0.03 to 0.04 dB low here; quote the passive figure.
+See "RX noise figure below the passive bound" in `doc/design_notes.rst`.
+
+The crossings that the specification's ranges allow beyond the four locked corners were run once
+outside CI; `doc/crossings.rst` records them.
 
 ## Ports
 
@@ -91,24 +94,27 @@ Set up and run the sign-off:
     python3 -m pip install -r requirements.txt
     make signoff
 
-Test it (the measurement tests, then `signoff run` on each configuration in signoff/):
+Test it (the build, the measurement tests, then `signoff run` on each configuration in signoff/):
 
     bash .ci/run
 
-While you design, run one bench at one corner with `make sim BENCH=sp CORNER=tt`.
+While you design, run one bench at one corner with `make sim BENCH=sp CORNER=tt`. `make layout`
+draws the RX core into build/layout/ (see `doc/layout.rst`), and `make bound` prints the zap bound
+of each candidate sizing from the kit's output curves (a hand model, not a simulation).
 
 ## Layout of the project
 
 | folder | content |
 |---|---|
-| ip/ | one hand-written subcircuit a block; riesel_guard.spice only instantiates them |
+| ip/ | hand-written subcircuits: riesel_guard.spice only instantiates the blocks; rx_core.spice holds the RX series stack, the RX shunt and the detector, drawn as one cell |
+| layout/ | the RX core's gdstk script and the generator of its LVS schematic |
 | benches/ | ngspice decks and their Python post scripts |
 | measure/ | the measurement code the post scripts use (raw reader, S-parameters, loss, compression) |
 | tools/ | kit tables (kit_tables.py), first-cut sizing (sizing.py) and the zap bound (bound.py) |
 | tables/ | kit tables per corner, generated by tools/kit_tables.py |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and design notes |
-| tests/ | tests of the measurement code, the tables and the sizing |
+| signoff/ | the sign-off configurations (riesel_guard, rx_core), the locked limits and the pending list |
+| doc/ | design review table, design notes, the layout guide, the crossing corners and a picture of the layout |
+| tests/ | tests of the measurement code, the tables, the sizing, the bound and the layout script |
 
 ## Benches
 
@@ -117,9 +123,12 @@ While you design, run one bench at one corner with `make sim BENCH=sp CORNER=tt`
 | sp | AC, both modes, 0.5 to 3 GHz, three excited ports; scikit-rf reads the runs | TX and RX loss, isolation, antenna return loss |
 | nf | .noise at 1.8 GHz in RX mode, ports referred to 290 K, noiseless load, and AC for the available gain | RX noise figure from .noise and the passive bound |
 | share | AC at 0.9 GHz in TX mode | each off device's swing share and gate offset |
-| arms | AC of each arm alone at 1.8 GHz | shunt capacitance and on-resistance of each stack |
+| arms | AC of each TX stack alone and of the RX core in each mode at 1.8 GHz | shunt capacitance and on-resistance |
 | p1db | transient at 0.9 GHz, TX mode, detector live, 0/20/22/24 dBm steps of 1.2 us | input 1 dB compression, bus and gate shifts, drift at each step's end |
 | esd | 1.2 A, 100 ns zap into ANT, every other pin floating | ANT peak, largest terminal pair, well-junction forward bias, turn-on time, H's rise and hold time constant |
 | det | TX tone raised in steps, TX mode, powered | detector threshold and margin, string drop |
-| idd | transient in TX, RX and isolation modes | supply current |
+| idd | transient in TX, RX and isolation modes, 12 us each, the last microsecond read | supply current |
 | mode | transient TX to RX to TX with tones | loss 1 us after each select edge |
+| core (rx_core) | .noise at 1.8 GHz of the extracted RX core alone, RX mode | RX noise figure of the drawn core |
+
+The share and arms benches are design aids that no row reads, so `signoff run` does not run them.
