@@ -7,6 +7,10 @@ second round read the plan and the specification again. This table keeps the fin
 done about each, and the test or run that covers it. A name in the last column that starts with
 ``pending:`` is a key of ``signoff/pending`` and is not built yet.
 
+The first round's fixes (D and S findings) describe the first cut's RX arm. That arm was rebuilt
+on frequency feeds after the second round; where a second-round row answers the same case, it
+supersedes the first round's fix, and the tests named in both still run.
+
 First round
 -----------
 
@@ -117,7 +121,8 @@ Second round
      - The schematic carries an estimated strap resistance of 0.07 ohm at each RX series device
        and 0.06 ohm at each end of the RX shunt. The layout must be extracted with resistance
        along ANT, RX and VSS.
-     - sp, nf and esd on the schematic; pending: rx_core_layout for the extracted netlist
+     - sp, nf and esd on the schematic; the rx_core configuration, extracted with wire
+       resistance; pending: rx_core_extracted_rows for the whole switch
    * - S2
      - Isolating diodes wired from H straight to RF-floating series gates conduct on the gates'
        negative peaks in TX at 20 dBm (ff_hot) and pull H and the threshold down.
