@@ -5,9 +5,9 @@ riesel-guard detector threshold
 
 * TX tone: staircase envelope times a sine; node frequency holds the tone in GHz
 * Steps at 8, 10, 12, 14, 16, 18, 20 and 22 dBm available (open-circuit peaks), 1.5 us long at
-* 0.9 GHz and 1.2 us at 1.8 GHz. A step moves the select bus and the RX gates with about 0.2 us,
-* but near the threshold the gates keep creeping up with 1 to 2 us, as slow as H, and three
-* of those would cost 6 us a step. So the post script takes each node's mean over three
+* 0.9 GHz and 1.2 us at 1.8 GHz. A step moves the RX gates with the feeds' 0.5 us, and near the
+* threshold the first cut's gates kept creeping up with 1 to 2 us, as slow as H; three of those
+* would cost 6 us a step. So the post script takes each node's mean over three
 * 0.25 us windows at the end of a step and extrapolates a node still moving geometrically to
 * its final value; where a bracketing step is neither flat nor converging, it takes the ANT
 * peak of the step below as the threshold (a low end) and says so.

@@ -3,8 +3,8 @@ riesel-guard supply current in TX, RX and isolation modes
 .include $ROOT/benches/wells.inc
 
 * Select sequence: TX, RX, isolation, 12 us each, 2 ns edges
-* The gate feeds' MIMs recharge with up to 1.6 us after an edge, so each
-* state runs seven of those before its last microsecond is read.
+* The gate feeds' MIMs recharge with about 0.5 us after an edge, so each
+* state runs over twenty of those before its last microsecond is read.
 vdd vdd 0 {vdd}
 vtxen txens 0 pwl(0 {vdd} 12u {vdd} 12.002u 0)
 vrxen rxens 0 pwl(0 0 12u 0 12.002u {vdd} 24u {vdd} 24.002u 0)

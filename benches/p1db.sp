@@ -6,9 +6,9 @@ vdd vdd 0 {vdd}
 
 * Staircase: 0, 20, 22, 24 dBm available, 1.2 us a step after 100 ns
 * Each source adds the next step in phase, since every delay is whole periods.
-* A step spans about three select-bus time constants. H reaches the shunt gate
-* only far above 20 dBm, so its own 2 us is not waited for; the post script
-* prints what still moves at each step's end.
+* A step spans about two and a half time constants of the gate feeds (0.5 us).
+* H drives only the zap-only bus paths, so its own 2 us is not waited for; the
+* post script prints what still moves at each step's end.
 vstep0 tone1 0 sin(0 0.6325 0.9e9)
 vstep1 tone2 tone1 sin(0 5.6921 0.9e9 100n)
 vstep2 tone3 tone2 sin(0 1.6376 0.9e9 1.3u)

@@ -173,7 +173,7 @@ Second round: the first cut's results
      - Zap at tt: the deep n-well bias resistors charge the floating VDD to about 7 V, and the
        unpowered drivers drain H through the select resistors (tau 0.58 to 0.94 us).
      - blocks hold_tau, esd_pair
-     - The deep n-wells sit at 0.6 of ANT through a band-pass feed, VDD stays under 1 V,
+     - The deep n-wells sit at 0.55 of ANT through a band-pass feed, VDD stays under 1 V,
        and H drives only the zap-only paths' gates. hold_tau is 1.6 to 2.5 us.
      - esd bench 5 us past the pulse, hold_rise_v beside hold_tau_us (hold_tau)
    * - R4
@@ -380,7 +380,7 @@ Review of the revised plan
      - Zap at ff_hot: node 1 carries every drop below it, and a floating deep n-well settles
        near the mean of its p-wells.
      - blocks esd_pair and the well check
-     - The deep n-wells are fed to 0.6 of ANT and the top p-well sits on node 2; the first
+     - The deep n-wells are fed to 0.55 of ANT and the top p-well sits on node 2; the first
        nanosecond still forward-biases the top p-wells by 0.63 to 0.85 V.
      - esd_wells row at every corner; tools/bound.py node-1 budget
    * - X5

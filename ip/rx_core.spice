@@ -33,7 +33,7 @@ xpw2 b2 DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=1375 perim=160
 xcf2 n1 UPPER sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
 ccf2 UPPER VSS 5f
 
-* 40 kohm R_G: w R_G C_off is 270 at 0.9 GHz
+* 40 kohm R_G: w R_G C_g,off is about 500 at 0.9 GHz
 xm3 d3 F3 MID b3 sky130_fd_pr__nfet_01v8 w=100 nf=20 l=0.15 ad=14.5 as=15.95 pd=5.8 ps=16.38 m=25
 xrg3 G F3 DNW sky130_fd_pr__res_high_po w=0.35 l=39.2
 xrb3 b3 MID DNW sky130_fd_pr__res_high_po w=0.35 l=4.06
@@ -173,14 +173,16 @@ xcq p VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 * Hold charge from the fast path's gate
 * P reaches about 0.4 of ANT in a zap at every corner and carries only 50 mV
 * of ripple in TX, so this diode charges H in a zap and never in TX; after the
-* pulse P falls below H and the diode blocks. Its p-well sits on P, so that
-* no p-well junction drains H once P is negative; so does the string's last unit's.
+* pulse P falls below H and the diode blocks. Its p-well sits on P, and the
+* string's last unit's on t6, so that no p-well junction drains H once P and
+* t6 fall below it.
 xdp p p H p sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58
 
 * Threshold string, seven 5 um units from ANT to H
 * At 1 uA a unit drops 0.48 V at ff_hot (kit table), so the string draws under
-* 1 uA below about 3.4 V of ANT peak. The upper three units take their p-wells from tap 4, which keeps
-* every string p-well within a junction of the deep n-well in a zap.
+* 1 uA below about 3.4 V of ANT peak. The upper three units take their
+* p-wells from tap 4, which keeps every string p-well within a junction of the
+* deep n-well in a zap.
 xs1 ANT ANT t1 t4 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58
 xs2 t1 t1 t2 t4 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58
 xs3 t2 t2 t3 t4 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58
@@ -199,7 +201,8 @@ xws5 t5 DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=40 perim=26
 xws6 t6 DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=80 perim=40
 xwdp p DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=40 perim=26
 
-* Deep n-well bias: VDD when powered, 0.6 of ANT in a zap
+* Deep n-well bias: VDD when powered, 0.55 of ANT in a zap
+* 10 kohm into 12 kohm through two 50 pF MIMs
 * The band-pass feed lifts the wells of the RX series stack, the feeds and the
 * string with the stack's upper p-wells; the DC stays on VDD through 1 Mohm.
 xrd ANT kd DNW sky130_fd_pr__res_high_po w=0.35 l=9.08

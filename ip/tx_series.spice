@@ -7,7 +7,7 @@ xrg1 G g1 DNW sky130_fd_pr__res_high_po w=0.35 l=501.5
 xrb1 b1 n1 DNW sky130_fd_pr__res_high_po w=0.35 l=53.8
 xpw1 b1 DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=275 perim=66
 
-* three deep: under 1.5 V a pair while a zap conducts
+* three deep: about 2 V a pair at ANT = 6 V in a zap
 xm2 n1 g2 n2 b2 sky130_fd_pr__nfet_01v8 w=100 nf=20 l=0.15 ad=14.5 as=15.95 pd=5.8 ps=16.38 m=5
 xrg2 G g2 DNW sky130_fd_pr__res_high_po w=0.35 l=501.5
 xrb2 b2 n2 DNW sky130_fd_pr__res_high_po w=0.35 l=53.8
