@@ -18,10 +18,27 @@ wells:
 	$(PYTHON) benches/wells.py > build/wells.inc
 	$(PYTHON) benches/wells.py --top detector --instance xstring > build/wells_string.inc
 
-# RX core layout and the schematic that LVS compares, both from ip/rx_core.spice
+# RX core layout and the schematic that LVS compares, both from the core's schematic,
+# then Magic's extraction and the netlist that the switch simulates
+CORE ?= ip/rx_core.spice ip/detector.spice
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
 layout:
-	$(PYTHON) layout/netlist.py --netlist ip/rx_core.spice --out build/layout/rx_core_lvs.spice
-	$(PYTHON) layout/rx_core.py --netlist ip/rx_core.spice --out build/layout/rx_core.gds
+	$(PYTHON) layout/netlist.py --netlist $(CORE) --out build/layout/rx_core_lvs.spice
+	$(PYTHON) layout/rx_core.py --netlist $(CORE) --out build/layout/rx_core.gds
+	mkdir -p build/layout/magic
+	cd build/layout/magic && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract.tcl > extract.log 2>&1
+	grep -q "exttospice finished" build/layout/magic/extract.log
+	$(PYTHON) layout/extracted.py --magic build/layout/magic/rx_core_magic.spice \
+		--netlist $(CORE) --out build/layout/rx_core_extracted.spice
+
+# Wiring drop of the zap path: Magic's extraction with wire resistance against the netlist
+# that the switch simulates; a design print, left out of all
+.PHONY: metal
+metal: layout
+	signoff extract signoff/rx_core.toml rx_core --to build/extracted
+	$(PYTHON) tools/metal_drop.py --rc build/extracted/rx_core.spice \
+		--c build/layout/rx_core_extracted.spice
 
 # First-cut sizes from the committed tables
 sizing:

@@ -77,6 +77,24 @@ def flatten(subcircuits, cell, prefix, mapping, found):
             raise SystemExit(f"esd: no subcircuit {model} for {prefix}.{instance}")
 
 
+def simulated_netlists(deck):
+    """The deck that ran and every project file it includes, kit files left out."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")).resolve()
+    found, pending = [], [Path(deck)]
+    while pending:
+        path = pending.pop(0).resolve()
+        if path in found or kit in path.parents:
+            continue
+        if not path.is_file():
+            raise raw.RawError(f"included netlist {path} is missing")
+        found.append(path)
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if len(words) == 2 and words[0].lower() in (".include", ".inc"):
+                pending.append(path.parent / words[1].strip('"\''))
+    return [str(p) for p in found]
+
+
 def voltage(run, node):
     if node == "0":
         return np.zeros_like(run.scale)
@@ -179,7 +197,8 @@ def measure(label, function, *arguments):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    netlists = sys.argv[1:] or sorted(str(p) for p in (ROOT / "ip").glob("*.spice"))
+    # Read the netlist that ran: the extracted RX core, or a schematic
+    netlists = sys.argv[1:] or simulated_netlists(folder / "run.sp")
     run = raw.read(folder / "esd.raw")
     time = run.scale
     if time[-1] < END + 5e-6 - 1e-9:
@@ -222,8 +241,8 @@ def main():
             print(f"esd: well junction {name} {nodes[0]}-{nodes[1]} forward {bias:.3f} V")
 
     # Locate the RX devices
-    stack = ["ant", "xdut.xcore.xrxseries.n1", "xdut.xcore.upper", "xdut.xcore.mid",
-             "xdut.xcore.xrxseries.n4", "rx"]
+    stack = ["ant", "xdut.xcore.node1", "xdut.xcore.upper", "xdut.xcore.mid",
+             "xdut.xcore.node4", "rx"]
     rx = {f"series{k}": (stack[k - 1], f"xdut.xcore.f{k}", stack[k]) for k in range(1, 6)}
     rx["shunt"] = ("rx", "xdut.xcore.fh", "0")
 

@@ -31,16 +31,16 @@ let tx_scale = 3.16 / mag(v(tx))[0]
 
 * Divide the RX series stack
 let rx_swing = mag(v(ant) - v(rx))[0]
-let rx_share_1 = mag(v(ant) - v(xdut.xcore.xrxseries.n1))[0] / rx_swing
-let rx_gate_1_v = ant_scale * mag(v(xdut.xcore.f1) - (v(ant) + v(xdut.xcore.xrxseries.n1)) / 2)[0]
-let rx_share_2 = mag(v(xdut.xcore.xrxseries.n1) - v(xdut.xcore.upper))[0] / rx_swing
-let rx_gate_2_v = ant_scale * mag(v(xdut.xcore.f2) - (v(xdut.xcore.xrxseries.n1) + v(xdut.xcore.upper)) / 2)[0]
+let rx_share_1 = mag(v(ant) - v(xdut.xcore.node1))[0] / rx_swing
+let rx_gate_1_v = ant_scale * mag(v(xdut.xcore.f1) - (v(ant) + v(xdut.xcore.node1)) / 2)[0]
+let rx_share_2 = mag(v(xdut.xcore.node1) - v(xdut.xcore.upper))[0] / rx_swing
+let rx_gate_2_v = ant_scale * mag(v(xdut.xcore.f2) - (v(xdut.xcore.node1) + v(xdut.xcore.upper)) / 2)[0]
 let rx_share_3 = mag(v(xdut.xcore.upper) - v(xdut.xcore.mid))[0] / rx_swing
 let rx_gate_3_v = ant_scale * mag(v(xdut.xcore.f3) - (v(xdut.xcore.upper) + v(xdut.xcore.mid)) / 2)[0]
-let rx_share_4 = mag(v(xdut.xcore.mid) - v(xdut.xcore.xrxseries.n4))[0] / rx_swing
-let rx_gate_4_v = ant_scale * mag(v(xdut.xcore.f4) - (v(xdut.xcore.mid) + v(xdut.xcore.xrxseries.n4)) / 2)[0]
-let rx_share_5 = mag(v(xdut.xcore.xrxseries.n4) - v(rx))[0] / rx_swing
-let rx_gate_5_v = ant_scale * mag(v(xdut.xcore.f5) - (v(xdut.xcore.xrxseries.n4) + v(rx)) / 2)[0]
+let rx_share_4 = mag(v(xdut.xcore.mid) - v(xdut.xcore.node4))[0] / rx_swing
+let rx_gate_4_v = ant_scale * mag(v(xdut.xcore.f4) - (v(xdut.xcore.mid) + v(xdut.xcore.node4)) / 2)[0]
+let rx_share_5 = mag(v(xdut.xcore.node4) - v(rx))[0] / rx_swing
+let rx_gate_5_v = ant_scale * mag(v(xdut.xcore.f5) - (v(xdut.xcore.node4) + v(rx)) / 2)[0]
 let rx_share_max = rx_share_1
 let rx_gate_max_v = rx_gate_1_v
 if rx_share_2 > rx_share_max

@@ -206,7 +206,9 @@ shunted to VSS. Halving the RX gates' C_k, a five times stronger select driver a
 shunt gate each changed the figure by under 0.2 dB. With 500 kohm gate resistors
 (``ip/tx_series.spice``) the crossing gives 1.28 dB and the locked corners 1.09 to 1.59 dB; the
 zap's largest pair at ff_hot rises from 4.04 to 4.87 V, the TX series top device's drain to
-gate.
+gate. The arm later widened from 0.5 to 0.7 mm with 360 kohm gate resistors, the same R_G C_g;
+``signoff sim doc/crossings.toml mode --corner ff_hot_high_passives`` on 2026-12-21 then gave
+1.30 dB. The other benches were not run again at the crossings.
 
 What broke
 ----------

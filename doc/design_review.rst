@@ -236,7 +236,8 @@ Second round: hand calculations on the revised zap plan
        5.5 V from drain to gate.
      - blocks esd_pair
      - 500 kohm gate resistors: 3.5 to 4.9 V. 1 Mohm held it to 4.0 V but broke the function at
-       a crossing; the row stays open.
+       a crossing; the row stays open. The arm later widened to 0.7 mm with 360 kohm, the same
+       R_G C_g: 3.5 to 4.9 V.
      - esd pair table (esd_pair); mode bench (function); doc/crossings.rst
    * - Z4
      - Zap at ANT = 6 V: the top string unit's p-well sits within a unit of ANT and conducts

@@ -3,13 +3,13 @@
 .subckt rx_core ANT RX GSERIES GSHUNT ZDNW VDD VSS
 
 * drawn as one cell
-xrxseries ANT RX GSERIES f1 f2 f3 f4 f5 upper mid ZDNW VSS rx_series
+xrxseries ANT RX GSERIES f1 f2 f3 f4 f5 node1 upper mid node4 ZDNW VSS rx_series
 xrxshunt RX GSHUNT fh VDD VSS rx_shunt
 xdetector ANT f1 f2 f3 f4 f5 fh GSERIES GSHUNT upper mid ZDNW hold VDD VSS detector
 .ends rx_core
 
 * RX series stack
-.subckt rx_series ANT RX G F1 F2 F3 F4 F5 UPPER MID DNW VSS
+.subckt rx_series ANT RX G F1 F2 F3 F4 F5 NODE1 UPPER MID NODE4 DNW VSS
 
 * 3 mm top device: runs saturated in a zap, so it is the widest
 * Top p-well tied straight to node 2, no body resistor
@@ -17,11 +17,11 @@ xdetector ANT f1 f2 f3 f4 f5 fh GSERIES GSHUNT upper mid ZDNW hold VDD VSS detec
 * lifts any body resistor's end by volts; the kit's junctions carry no forward
 * current in ngspice, so nothing in the model would stop it. Node 2 sits 0.5
 * to 0.8 V under the source in a zap and moves with it at RF when on.
-xm1 d1 F1 n1 UPPER sky130_fd_pr__nfet_01v8 w=100 nf=20 l=0.15 ad=14.5 as=15.95 pd=5.8 ps=16.38 m=30
+xm1 d1 F1 NODE1 UPPER sky130_fd_pr__nfet_01v8 w=100 nf=20 l=0.15 ad=14.5 as=15.95 pd=5.8 ps=16.38 m=30
 xrg1 G F1 DNW sky130_fd_pr__res_high_po w=0.35 l=39.2
 xpw1 UPPER DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=1650 perim=175
-xcf1 ANT n1 sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-ccf1 n1 VSS 10f
+xcf1 ANT NODE1 sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+ccf1 NODE1 VSS 10f
 
 * 2.5 mm: 1.2 A at V_GS 3 V with about 0.5 V
 * Its p-well takes the middle node, under its source, so that no p-well of
@@ -30,7 +30,7 @@ xm2 d2 F2 UPPER b2 sky130_fd_pr__nfet_01v8 w=100 nf=20 l=0.15 ad=14.5 as=15.95 p
 xrg2 G F2 DNW sky130_fd_pr__res_high_po w=0.35 l=39.2
 xrb2 b2 MID DNW sky130_fd_pr__res_high_po w=0.35 l=4.06
 xpw2 b2 DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=1375 perim=160
-xcf2 n1 UPPER sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+xcf2 NODE1 UPPER sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
 ccf2 UPPER VSS 5f
 
 * 40 kohm R_G: w R_G C_g,off is about 500 at 0.9 GHz
@@ -42,9 +42,9 @@ xcf3 UPPER MID sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3
 ccf3 MID VSS 2f
 
 * 20 kohm R_G: a lower ratio keeps V_GS under 3.6 V
-xm4 d4 F4 n4 b4 sky130_fd_pr__nfet_01v8 w=100 nf=20 l=0.15 ad=14.5 as=15.95 pd=5.8 ps=16.38 m=25
+xm4 d4 F4 NODE4 b4 sky130_fd_pr__nfet_01v8 w=100 nf=20 l=0.15 ad=14.5 as=15.95 pd=5.8 ps=16.38 m=25
 xrg4 G F4 DNW sky130_fd_pr__res_high_po w=0.35 l=19.1
-xrb4 b4 n4 DNW sky130_fd_pr__res_high_po w=0.35 l=4.06
+xrb4 b4 NODE4 DNW sky130_fd_pr__res_high_po w=0.35 l=4.06
 xpw4 b4 DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=1375 perim=160
 
 * 10 kohm R_G on the bottom gate, whose source sits on RX
@@ -52,8 +52,8 @@ xm5 d5 F5 s5 b5 sky130_fd_pr__nfet_01v8 w=100 nf=20 l=0.15 ad=14.5 as=15.95 pd=5
 xrg5 G F5 DNW sky130_fd_pr__res_high_po w=0.35 l=9.08
 xrb5 b5 s5 DNW sky130_fd_pr__res_high_po w=0.35 l=4.06
 xpw5 b5 DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=1375 perim=160
-xcf5 n4 RX sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-ccf5 n4 VSS 2f
+xcf5 NODE4 RX sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
+ccf5 NODE4 VSS 2f
 
 * Deep n-well to substrate; the detector biases it
 xsub VSS DNW sky130_fd_pr__model__parasitic__diode_ps2dn area=9600 perim=400
@@ -61,16 +61,16 @@ xsub VSS DNW sky130_fd_pr__model__parasitic__diode_ps2dn area=9600 perim=400
 * estimated wire
 * Straps, contacts and vias of each device, about 0.05 ohm in the 1.2 A path
 rw1 ANT d1 0.05
-rw2 n1 d2 0.05
+rw2 NODE1 d2 0.05
 rw3 UPPER d3 0.05
 rw4 MID d4 0.05
-rw5 n4 d5 0.05
+rw5 NODE4 d5 0.05
 rw6 s5 RX 0.05
 cwant ANT VSS 20f
-cwn1 n1 VSS 10f
+cwn1 NODE1 VSS 10f
 cwn2 UPPER VSS 10f
 cwn3 MID VSS 10f
-cwn4 n4 VSS 10f
+cwn4 NODE4 VSS 10f
 cwrx RX VSS 20f
 .ends rx_series
 
@@ -93,127 +93,3 @@ rw1 RX d1 0.05
 rw2 s1 VSS 0.05
 cwrx RX VSS 10f
 .ends rx_shunt
-
-* Zap detector
-.subckt detector ANT F1 F2 F3 F4 F5 FH BSERIES BSHUNT UPPER MID DNW H VDD VSS
-
-* Gate feeds, ANT to each gate: res_high_po, then a DC-blocking MIM
-* Each gate settles at ANT x R_G / (R_G + R_k) in a zap; R_k C_g stays
-* far below the 10 ns edge, and w R_k C_g >= 5 floats the gate at RF.
-* The MIM's met3 plate faces the gate, away from ANT; its 0.6% to VSS is
-* drawn explicitly. (R_G + R_k) C_k sets both the sag over the pulse and the
-* settling after a select edge, 0.5 us on every gate: 1 us after an edge
-* the gates are under V_T in TX and near VDD in RX at the slow corners.
-* Every resistor here with an end that a zap lifts sits over the deep n-well,
-* its body, which stays within 3.6 V of both ends.
-* Upper gates swing near ANT in TX, so a low R_k costs little there:
-* 0.5, 0.7 and 1 kohm give 2 to 4 ns edges and w R_k C_g,off of 7 to 12.
-xrk1 ANT k1 DNW sky130_fd_pr__res_high_po w=1.41 l=0.96
-xck1 k1 F1 sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5
-cpk1 F1 VSS 72f
-xrk2 ANT k2 DNW sky130_fd_pr__res_high_po w=1.41 l=1.83
-xck2 k2 F2 sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5
-cpk2 F2 VSS 72f
-xrk3 ANT k3 DNW sky130_fd_pr__res_high_po w=1.41 l=3.13
-xck3 k3 F3 sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5
-cpk3 F3 VSS 72f
-* 2 kohm into 20 kohm: 0.91 of ANT
-xrk4 ANT k4 DNW sky130_fd_pr__res_high_po w=1.41 l=7.48
-xck4 k4 F4 sky130_fd_pr__cap_mim_m3_1 w=105 l=105
-cpk4 F4 VSS 132f
-* 2.2 kohm into 10 kohm: 0.82 of ANT
-xrk5 ANT k5 DNW sky130_fd_pr__res_high_po w=1.41 l=8.35
-xck5 k5 F5 sky130_fd_pr__cap_mim_m3_1 w=141 l=141
-cpk5 F5 VSS 240f
-* Shunt feed, 5.5 kohm into 8 kohm: 3.5 V at ANT = 6 V
-xrkh ANT kh DNW sky130_fd_pr__res_high_po w=1.41 l=22.7
-xckh kh FH sky130_fd_pr__cap_mim_m3_1 w=141 l=141
-cpkh FH VSS 240f
-
-* Shunt gate follower, fast turn-on in the first nanoseconds
-* Before the shunt conducts, ANT rises 6.6 V a nanosecond on the pulser's
-* 50 ohm. The follower charges the shunt gate through 80 um from node 2 of
-* the stack, which rises with ANT but keeps its V_DS under 3.6 V. It is off
-* powered: the shunt gate sits at VDD in TX and the follower's own gate
-* ripple stays under 0.6 V. 10 kohm into 10 kohm: half of ANT within 1.1 ns,
-* which keeps its gate under 3.6 V.
-* Node 2 swings below the shunt gate in TX; the diode keeps the follower
-* from conducting backwards and pumping the shunt gate down. Each p-well sits
-* on its device's lower end in normal use, the diode's on node 2 and the
-* follower's on its supply node, so that no junction is forward-biased when
-* the shunt gate sits at VDD.
-xsupply UPPER UPPER fd UPPER sky130_fd_pr__nfet_01v8 w=40 nf=8 l=0.15 ad=5.8 as=7.25 pd=2.32 ps=12.9 m=1
-xwsupply UPPER DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=60 perim=32
-xbleed fd VSS DNW sky130_fd_pr__res_high_po w=0.35 l=1004
-xfollow fd pf FH fd sky130_fd_pr__nfet_01v8 w=80 nf=16 l=0.15 ad=11.6 as=13.05 pd=4.64 ps=15.22 m=1
-xwfollow fd DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=110 perim=50
-xrpf ANT kf DNW sky130_fd_pr__res_high_po w=0.35 l=9.08
-xcpf kf pf sky130_fd_pr__cap_mim_m3_1 w=79 l=79
-cpkf pf VSS 75f
-xrqf pf VSS DNW sky130_fd_pr__res_high_po w=0.35 l=9.08
-xcqf pf VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-
-* Bus paths to VSS, on only in a zap
-* Each bus takes 0.2 to 1 mA from the feeds through R_G; 50 um holds it
-* under 0.05 V on the plateau. It peaks near 0.3 V in the edge, before P rises.
-xpseries BSERIES p VSS VSS sky130_fd_pr__nfet_01v8 w=50 nf=10 l=0.15 ad=7.25 as=8.7 pd=2.9 ps=13.48 m=1
-xpshunt BSHUNT p VSS VSS sky130_fd_pr__nfet_01v8 w=20 nf=4 l=0.15 ad=2.9 as=4.35 pd=1.16 ps=11.74 m=1
-xhseries BSERIES H VSS VSS sky130_fd_pr__nfet_01v8 w=50 nf=10 l=0.15 ad=7.25 as=8.7 pd=2.9 ps=13.48 m=1
-xhshunt BSHUNT H VSS VSS sky130_fd_pr__nfet_01v8 w=20 nf=4 l=0.15 ad=2.9 as=4.35 pd=1.16 ps=11.74 m=1
-
-* Fast path gate, a band-pass feed
-* 10 kohm into 10 kohm gives half of ANT within 5 ns; 1 pF at the gate
-* holds the 0.9 GHz ripple to about 1/60 of ANT.
-xrp ANT kp DNW sky130_fd_pr__res_high_po w=0.35 l=9.08
-xcp kp p sky130_fd_pr__cap_mim_m3_1 w=80 l=80
-cpkp p VSS 75f
-xrq p VSS DNW sky130_fd_pr__res_high_po w=0.35 l=9.08
-xcq p VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-
-* Hold charge from the fast path's gate
-* P reaches about 0.4 of ANT in a zap at every corner and carries only 50 mV
-* of ripple in TX, so this diode charges H in a zap and never in TX; after the
-* pulse P falls below H and the diode blocks. Its p-well sits on P, and the
-* string's last unit's on t6, so that no p-well junction drains H once P and
-* t6 fall below it.
-xdp p p H p sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58
-
-* Threshold string, seven 5 um units from ANT to H
-* At 1 uA a unit drops 0.48 V at ff_hot (kit table), so the string draws under
-* 1 uA below about 3.4 V of ANT peak. The upper three units take their
-* p-wells from tap 4, which keeps every string p-well within a junction of the
-* deep n-well in a zap.
-xs1 ANT ANT t1 t4 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58
-xs2 t1 t1 t2 t4 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58
-xs3 t2 t2 t3 t4 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58
-xs4 t3 t3 t4 t5 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58
-xs5 t4 t4 t5 t6 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58
-xs6 t5 t5 t6 t6 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58
-xs7 t6 t6 H t6 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58
-
-* Hold node: 10 pF and 200 kohm, 2 us
-xch H VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xrh H VSS VSS sky130_fd_pr__res_high_po w=0.35 l=200
-
-* String p-wells to the shared deep n-well
-xws4 t4 DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=160 perim=52
-xws5 t5 DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=40 perim=26
-xws6 t6 DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=80 perim=40
-xwdp p DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=40 perim=26
-
-* Deep n-well bias: VDD when powered, 0.55 of ANT in a zap
-* 10 kohm into 12 kohm through two 50 pF MIMs
-* The band-pass feed lifts the wells of the RX series stack, the feeds and the
-* string with the stack's upper p-wells; the DC stays on VDD through 1 Mohm.
-xrd ANT kd DNW sky130_fd_pr__res_high_po w=0.35 l=9.08
-xcd kd DNW sky130_fd_pr__cap_mim_m3_1 w=158 l=158
-cpkd DNW VSS 300f
-xrx DNW kx DNW sky130_fd_pr__res_high_po w=0.35 l=11.1
-xcx kx VSS sky130_fd_pr__cap_mim_m3_1 w=158 l=158
-xrdnw VDD DNW DNW sky130_fd_pr__res_high_po w=0.35 l=1000
-xsub VSS DNW sky130_fd_pr__model__parasitic__diode_ps2dn area=3000 perim=250
-
-* estimated wire
-cwh H VSS 10f
-cwp p VSS 10f
-.ends detector

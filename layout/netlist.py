@@ -195,8 +195,8 @@ class Device:
         return f"Device({self.name}, {self.model}, {self.nets})"
 
 
-def flatten(subcircuits):
-    """Devices of rx_core with estimated wires merged, and the wells that the diodes name."""
+def collect(subcircuits):
+    """Kit devices and well diodes of rx_core, named by path, with estimated wires merged."""
     top = subcircuits[TOP]
     devices, wires, diodes = [], [], []
 
@@ -210,21 +210,31 @@ def flatten(subcircuits):
                 wires.append((nodes[0], nodes[1], f"{block} {item.name}"))
             elif item.model == "c":
                 continue
-            elif item.model in DIODES:
-                diodes.append((item.model, nodes, f"{path}{item.name}"))
             else:
-                devices.append(Device(f"{path}{item.name}", block, item.model, nodes, item.params))
+                found = diodes if item.model in DIODES else devices
+                found.append(Device(f"{path}{item.name}", block, item.model, nodes, item.params))
 
     walk(top, "", {p: p for p in top.ports}, TOP)
     nets = Nets(set(top.ports))
     for a, b, where in wires:
         nets.join(a, b, where)
-    for device in devices:
+    for device in devices + diodes:
         device.nets = [nets.find(n) for n in device.nets]
+    return devices, diodes
+
+
+def flatten(subcircuits):
+    """Devices of rx_core with estimated wires merged, and the wells that the diodes name."""
+    devices, diodes = collect(subcircuits)
     # Deep n-well of each p-well, and the deep n-wells that touch the substrate
-    pwells = {nets.find(a): nets.find(c) for model, (a, c), _ in diodes if model == PWELL_DIODE}
-    dnwells = [nets.find(c) for model, (a, c), _ in diodes if model == SUBSTRATE_DIODE]
+    pwells = {d.nets[0]: d.nets[1] for d in diodes if d.model == PWELL_DIODE}
+    dnwells = [d.nets[1] for d in diodes if d.model == SUBSTRATE_DIODE]
     return devices, pwells, dnwells
+
+
+def read_files(paths):
+    """Subcircuits of several netlist files, read as one."""
+    return read("\n".join(Path(path).read_text() for path in paths))
 
 
 # LVS schematic
@@ -257,11 +267,11 @@ def lvs_schematic(subcircuits, source):
 
 def main():
     parser = argparse.ArgumentParser(description="Write the RX core schematic that LVS compares")
-    parser.add_argument("--netlist", default="ip/rx_core.spice")
+    parser.add_argument("--netlist", nargs="+", default=["ip/rx_core.spice", "ip/detector.spice"])
     parser.add_argument("--out", default="build/layout/rx_core_lvs.spice")
     args = parser.parse_args()
-    subcircuits = read(Path(args.netlist).read_text())
-    text = lvs_schematic(subcircuits, args.netlist)
+    subcircuits = read_files(args.netlist)
+    text = lvs_schematic(subcircuits, " and ".join(args.netlist))
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(text)
     kept = sum(1 for l in text.splitlines() if l.startswith("x"))

@@ -1,9 +1,9 @@
 # RX core layout
 
-"""Draws the RX core (rx_series, rx_shunt, detector) with gdstk, every size from ip/rx_core.spice.
+"""Draws the RX core (rx_series, rx_shunt, detector) with gdstk, every size from the schematic.
 
-    python3 layout/rx_core.py [--netlist ip/rx_core.spice] [--out build/layout/rx_core.gds]
-                              [--png doc/rx_core_layout.png]
+    python3 layout/rx_core.py [--netlist ip/rx_core.spice ip/detector.spice]
+                              [--out build/layout/rx_core.gds] [--png doc/rx_core_layout.png]
 
 Floor plan, bottom to top: the switch stacks in a row (ANT, five series devices, RX, the shunt,
 VSS), each device a p-well of its own in its stack's deep n-well; a routing channel; a row of
@@ -31,6 +31,8 @@ LAYER = {
 }
 PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16),
        "met5": (72, 16)}
+# Text layers that name an inner net without making it a pin
+TEXT = {"met2": (69, 5)}
 GRID = 0.005
 
 # Cuts: size and spacing (um)
@@ -91,8 +93,8 @@ class Layout:
         for layer in METALS[low:high + 1]:
             self.rect(layer, x0, y0, x1, y1)
 
-    def label(self, layer, text, x, y, box=None):
-        number, kind = PIN[layer]
+    def label(self, layer, text, x, y, box=None, pin=True):
+        number, kind = PIN[layer] if pin else TEXT[layer]
         if box:
             self.cell.add(gdstk.rectangle(box[:2], box[2:], layer=number, datatype=kind))
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=kind))
@@ -533,13 +535,15 @@ def plan_channel(bottom, top, plates, widths=None):
 
 
 def draw_channel(layout, plan, y0, bottom, top, plates, ports):
-    """Tracks, risers and their vias; ports labelled on their tracks."""
+    """Tracks, risers and their vias; every net named on its track, ports as pins."""
     for net, centre_y in plan["where"].items():
         half = plan["widths"][net] / 2
         a, b = plan["spans"][net]
         layout.rect("met2", a - 1.0, y0 + centre_y - half, b + 1.0, y0 + centre_y + half)
         if net in ports:
             layout.label("met2", net, a, y0 + centre_y)
+        else:
+            layout.label("met2", net.replace(".", "_"), a, y0 + centre_y, pin=False)
     for x, net in bottom:
         if net in plan["where"]:
             centre_y, half = y0 + plan["where"][net], plan["widths"][net] / 2
@@ -727,9 +731,9 @@ def mim_rows(layout, y, width, mims, blocked, targets, first):
     return pins
 
 
-def build(path_netlist):
-    """The whole RX core layout from the schematic."""
-    subcircuits = netlist.read(Path(path_netlist).read_text())
+def build(paths):
+    """The whole RX core layout from the schematic's files."""
+    subcircuits = netlist.read_files(paths)
     devices, pwells, dnwells = netlist.flatten(subcircuits)
     stack_devices, pwell_parts, nwell_parts, substrate_resistors, substrate_nfets, mims = \
         classify(devices, pwells, dnwells)
@@ -794,7 +798,8 @@ def render(cell, path):
                                          alpha=alpha, label=name))
     named = {}
     for label in cell.labels:
-        named.setdefault(label.text, label.origin)
+        if (label.layer, label.texttype) in PIN.values():
+            named.setdefault(label.text, label.origin)
     for text, (x, y) in named.items():
         ax.annotate(text, (x, y), fontsize=6, ha="center",
                     bbox={"boxstyle": "round,pad=0.15", "fc": "white", "ec": "none", "alpha": 0.8})
@@ -812,7 +817,7 @@ def render(cell, path):
 
 def main():
     parser = argparse.ArgumentParser(description="Draw the RX core from its schematic")
-    parser.add_argument("--netlist", default="ip/rx_core.spice")
+    parser.add_argument("--netlist", nargs="+", default=["ip/rx_core.spice", "ip/detector.spice"])
     parser.add_argument("--out", default="build/layout/rx_core.gds")
     parser.add_argument("--png", help="also render a small picture of the layout here")
     args = parser.parse_args()

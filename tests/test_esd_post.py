@@ -118,3 +118,22 @@ def test_well_forward_without_wells_fails():
 def test_hold_rise_from_before_the_pulse_to_its_end():
     hold = np.where(TIME < esd.START, 0.1, np.where(TIME < esd.END, 1.3, 1.0))
     assert esd.hold_rise(run_of({"v(xdut.xcore.hold)": hold})) == pytest.approx(0.9, abs=1e-6)
+
+
+def test_simulated_netlists_follow_the_deck(tmp_path, monkeypatch):
+    kit = tmp_path / "kit"
+    kit.mkdir()
+    (kit / "models.spice").write_text("* kit\n")
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    (tmp_path / "core.spice").write_text(".subckt core a b\n.ends\n")
+    (tmp_path / "cells.spice").write_text('.include "core.spice"\n.subckt top a\n.ends\n')
+    (tmp_path / "run.sp").write_text(f"deck\n.include {kit}/models.spice\n.include cells.spice\n.end\n")
+    found = [Path(p).name for p in esd.simulated_netlists(tmp_path / "run.sp")]
+    print(f"esd: netlists {found}", flush=True)
+    assert found == ["run.sp", "cells.spice", "core.spice"]
+
+
+def test_simulated_netlists_fail_on_a_missing_include(tmp_path):
+    (tmp_path / "run.sp").write_text("deck\n.include nowhere.spice\n.end\n")
+    with pytest.raises(raw.RawError, match="missing"):
+        esd.simulated_netlists(tmp_path / "run.sp")

@@ -10,10 +10,10 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-# The RX core (ip/rx_core.spice) is sized with tools/bound.py and the esd bench, not here
+# The RX core (ip/rx_core.spice, ip/detector.spice) is sized with tools/bound.py and the esd bench, not here
 CELLS = ["tx_series", "tx_shunt", "seldrv"]
 SWITCHES = ["tx_series", "tx_shunt"]
-RX_CORE = "rx_core.spice"
+RX_CORE = ("rx_core.spice", "detector.spice")
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 RESISTOR = "sky130_fd_pr__res_high_po"
@@ -365,8 +365,9 @@ def test_fit_known_answers(tmp_path):
 
 def test_script_no_longer_sizes_the_rx_core():
     _, _, rows = script_sizes()
-    core = sorted(name for name, cell in read_cells(ROOT / "ip").items() if cell.path.name == RX_CORE)
-    log(f"cells of {RX_CORE}: {', '.join(core)}")
+    core = sorted(name for name, cell in read_cells(ROOT / "ip").items()
+                  if cell.path.name in RX_CORE)
+    log(f"cells of {' and '.join(RX_CORE)}: {', '.join(core)}")
     assert {"rx_series", "rx_shunt", "detector"} <= set(core)
     claimed = [row["key"] for row in rows if row["key"] and row["key"].split(".")[0] in core]
     assert not claimed, f"tools/sizing.py still sizes {', '.join(claimed)}"

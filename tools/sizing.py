@@ -96,9 +96,9 @@ RX_SERIES_BUS_C = 130e-12
 # The rx_ and detector entries are the first-cut RX arm's, printed only as history.
 TX_SHUNT_DEPTH = 6
 TX_SERIES_DEPTH = 3
-TX_SERIES_WIDTH = 500.0
+TX_SERIES_WIDTH = 700.0
 TX_SHUNT_WIDTH = 300.0
-GATE_RESISTOR = {"rx_shunt": 50e3, "tx_series": 500e3, "tx_shunt": 100e3}
+GATE_RESISTOR = {"rx_shunt": 50e3, "tx_series": 360e3, "tx_shunt": 100e3}
 BODY_RESISTOR = {"rx_series": 50e3, "rx_shunt": 50e3, "tx_series": 50e3, "tx_shunt": 50e3}
 FEED_FORWARD = {
     "rx_series": [940e-15, 433e-15, 121e-15, 0.0, 87e-15],
@@ -528,8 +528,9 @@ def size(tables):
     if w_tx != w_tx_rule:
         report.conflict("tx_series", "width", [
             (f"TX Ron {r_tx:.2f} ohm ({TX_RON_BUDGET_DB} dB) at {ron_corner}", f"{w_tx_rule:.0f} um")],
-            f"{w_tx:.0f} um, {loss_db_series(r_tx_chosen):.2f} dB, set in simulation; the TX loss has "
-            "1 dB to spare and a narrow arm loads ANT less in RX mode")
+            f"{w_tx:.0f} um, {loss_db_series(r_tx_chosen):.2f} dB, set in simulation on the extracted "
+            "RX core, whose off load at ANT left 0.5 mm at 1.55 dB TX loss at ss_hot; a narrow arm "
+            "loads ANT less in RX mode")
     report.size("tx_series", "width per device", w_tx, "um",
                 f"{r_tx_chosen:.1f} ohm stack at {ron_corner}, small off load on ANT; "
                 f"carries {TX_PEAK_V / Z0 * 1e3:.0f} mA peak")
@@ -550,8 +551,9 @@ def size(tables):
     # Gate resistors
     widths = {"tx_series": w_tx, "tx_shunt": w_txsh}
     reasons = {"tx_series": "holds the off gates near their midpoints through the 100 ns zap, set in "
-                            "simulation; 1 Mohm left this arm on 1 us after an edge to RX with fast devices "
-                            "and high passives, and the edge rule yields",
+                            "simulation as 500 kohm at 0.5 mm and scaled with the width to keep the gate's "
+                            "time constant; 1.4 times that left this arm on 1 us after an edge to RX with "
+                            "fast devices and high passives, and the edge rule yields",
                "tx_shunt": "floats the off gates at 0.9 GHz with margin, set in simulation"}
     cg_off, cg_on, _ = gate_capacitances(tables)
     for block, width in widths.items():

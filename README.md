@@ -12,7 +12,7 @@ series-shunt switch and the transient detector of the 0.18 um thesis "ESD Protec
 SKY130's 1.8 V devices.
 
 ```
-            TX o---[tx_series 3 x 0.5 mm]---+---[rx_series 3 mm + 4 x 2.5 mm]---o RX
+            TX o---[tx_series 3 x 0.7 mm]---+---[rx_series 3 mm + 4 x 2.5 mm]---o RX
                 |                           |                                |
           [tx_shunt 6 x 0.3 mm]            ANT---[ant_match 5.8 nH]    [rx_shunt 1.5 mm]
                 |                           |                                |
@@ -24,7 +24,7 @@ rx_core = rx_series + rx_shunt + detector, drawn (layout/rx_core.py)
 
 ## Results
 
-These figures come from one sign-off run, `bash .ci/run` on a clean clone of commit 411cc48 on
+These figures come from one sign-off run, `bash .ci/run` on a clean clone of commit COMMIT on
 2026-12-21, at the four locked corners (tt; ss_hot and ss_cold at 1.62 V; ff_hot at 1.98 V) and
 ten mismatch samples at ff_hot. The riesel_guard rows judge the schematic (junction areas, kit
 well diodes, estimated wire capacitance and strap resistance); the rx_core row judges the drawn
@@ -35,30 +35,37 @@ with its reason.
 |---|---|---|---|---|
 | RX noise figure at 1.8 GHz (nf, .noise) | at most 1.6 dB | 0.69 dB | ss_hot | met |
 | RX noise figure, stretch | at most 1.2 dB | 0.69 dB | ss_hot | met |
-| TX insertion loss at 1.8 GHz (sp) | at most 1.5 dB | 1.22 dB | ss_hot | met |
-| ANT to RX isolation in TX mode at 1.8 GHz (sp) | at least 20 dB | 52.1 dB | ss_hot | met |
-| antenna return loss, both modes, 0.9 to 1.8 GHz (sp) | at least 10 dB | 5.64 dB | ff_hot | missed at every corner |
+| TX insertion loss at 1.8 GHz (sp) | at most 1.5 dB | 1.10 dB | ss_hot | met |
+| ANT to RX isolation in TX mode at 1.8 GHz (sp) | at least 20 dB | 52.0 dB | ss_hot | met |
+| antenna return loss, both modes, 0.9 to 1.8 GHz (sp) | at least 10 dB | 5.75 dB | ff_hot | missed at every corner |
 | TX input 1 dB compression at 0.9 GHz (p1db) | at least 20 dBm | above 23.98 dBm | every corner | met (no 1 dB compression up to the last step) |
 | zap: antenna peak (esd) | at most 6 V | 7.15 V | ff_hot | missed at ss_hot and ff_hot |
-| zap: largest terminal pair, transistors, wells, resistor bodies and MIM plates (esd) | at most 3.6 V | 4.87 V | ff_hot | missed at tt, ss_hot and ff_hot |
+| zap: largest terminal pair, transistors, wells, resistor bodies and MIM plates (esd) | at most 3.6 V | 4.89 V | ff_hot | missed at tt, ss_hot and ff_hot |
 | zap: largest well-junction forward bias (esd, project row) | at most 0.5 V | 0.85 V | ss_cold | missed at every corner |
-| zap: every RX device conducting (esd) | at most 10 ns | 3.46 ns | ss_hot | met |
+| zap: every RX device conducting (esd) | at most 10 ns | 3.31 ns | ss_hot | met |
 | hold node time constant (esd) | at least 1 us | 1.61 us | ff_hot | met |
-| detector margin at 20 dBm (det) | at least 0 V | -1.64 V | tt | missed at every corner |
-| detector margin under mismatch (det) | at least 0 V | -1.37 V | ff_hot, sample 1 | missed in all ten samples |
-| detector threshold (det) | at most 6 V | 2.24 V | ss_cold | met |
-| supply current (idd) | at most 1 uA | 0.004 uA | tt | met |
-| whole-circuit loss 1 us after each select edge, tt (mode) | at most 2 dB | 1.09 dB | tt | met |
-| the same at every corner (mode) | at most 2 dB | 1.59 dB | ss_hot | met |
+| detector margin at 20 dBm (det) | at least 0 V | -1.39 V | tt | missed at every corner |
+| detector margin under mismatch (det) | at least 0 V | DETMC | ff_hot, DETMCAT | missed in all ten samples |
+| detector threshold (det) | at most 6 V | 1.49 V | ss_cold | met |
+| supply current (idd) | at most 1 uA | 0.003 uA | tt | met |
+| whole-circuit loss 1 us after each select edge, tt (mode) | at most 2 dB | 1.11 dB | tt | met |
+| the same at every corner (mode) | at most 2 dB | 1.62 dB | ss_hot | met |
 | model against transistors, RX loss | at most 0.3 dB | no figure | | the model is not built yet |
-| drawn RX core alone: RX noise figure at 1.8 GHz (rx_core, extracted) | at most 1.6 dB | 0.95 dB | ss_hot | met; DRC clean, LVS matched |
+| drawn RX core alone: RX noise figure at 1.8 GHz (rx_core, extracted) | at most 1.6 dB | 0.96 dB | ss_hot | met; DRC clean, LVS matched |
+
+The whole switch was also run on the drawn RX core's extraction (`doc/extracted.toml`, every
+bench at the four corners, no mismatch samples): there the mode bench's loss reaches 2.48 to
+3.65 dB, over its 2 dB row, because the layout adds about 1.6 pF in RX mode at 1.8 GHz, and the
+TX loss is 1.44 dB at ss_hot. The rows above therefore stay on the schematic until the switch
+devices are drawn again; `doc/layout.rst` has that run's table and `doc/design_notes.rst` the
+cause and the attempts. Those runs also led to the 0.7 mm TX series arm (it was 0.5 mm).
 
 The RX arm takes the zap through frequency feeds from ANT to every RX gate. ANT stays under 6 V
 at tt and ss_cold and reaches 6.57 V at ss_hot and 7.15 V at ff_hot, where the top RX series
 device, whose gate cannot rise above ANT, runs saturated. The detector's hold node H moves under
-1 mV at 20 dBm, but the top RX series gate's mean rises 20 mV at 1.1 to 2.2 V of ANT peak under a
+1 mV at 20 dBm, but the top RX series gate's mean rises 20 mV between 1.8 and 2.3 V of ANT peak under a
 1.8 GHz tone, and the detector margin counts that node. The kit spiral at ANT that brings the RX
-loss at 1.8 GHz to 1.1 to 1.4 dB costs the 900 MHz band: there the TX path loses 2.8 to 3.2 dB
+loss at 1.8 GHz to 1.1 to 1.5 dB costs the 900 MHz band: there the TX path loses 2.7 to 3.0 dB
 and the RX path 2.1 to 2.4 dB (sp bench, not a row). `doc/design_notes.rst` reads the zap device
 by device and records each attempt.
 
@@ -99,21 +106,23 @@ Test it (the build, the measurement tests, then `signoff run` on each configurat
     bash .ci/run
 
 While you design, run one bench at one corner with `make sim BENCH=sp CORNER=tt`. `make layout`
-draws the RX core into build/layout/ (see `doc/layout.rst`), and `make bound` prints the zap bound
+draws the RX core into build/layout/ and extracts it (see `doc/layout.rst`); `signoff sim
+doc/extracted.toml sp --corner tt` runs a bench on the whole switch with that extracted core,
+and `make metal` prints the wiring drop of its zap path. `make bound` prints the zap bound
 of each candidate sizing from the kit's output curves (a hand model, not a simulation).
 
 ## Layout of the project
 
 | folder | content |
 |---|---|
-| ip/ | hand-written subcircuits: riesel_guard.spice only instantiates the blocks; rx_core.spice holds the RX series stack, the RX shunt and the detector, drawn as one cell |
-| layout/ | the RX core's gdstk script and the generator of its LVS schematic |
+| ip/ | hand-written subcircuits: riesel_guard.spice only instantiates the blocks; rx_core.spice holds the RX series stack and the RX shunt, and with detector.spice makes the RX core, drawn as one cell |
+| layout/ | the RX core's gdstk script, the generator of its LVS schematic, Magic's extraction script and the generator of the extracted netlist that the whole switch can simulate |
 | benches/ | ngspice decks and their Python post scripts |
 | measure/ | the measurement code the post scripts use (raw reader, S-parameters, loss, compression) |
-| tools/ | kit tables (kit_tables.py), first-cut sizing (sizing.py) and the zap bound (bound.py) |
+| tools/ | kit tables (kit_tables.py), first-cut sizing (sizing.py), the zap bound (bound.py) and the wiring drop of the drawn zap path (metal_drop.py) |
 | tables/ | kit tables per corner, generated by tools/kit_tables.py |
 | signoff/ | the sign-off configurations (riesel_guard, rx_core), the locked limits and the pending list |
-| doc/ | design review table, design notes, the layout guide, the crossing corners and a picture of the layout |
+| doc/ | design review table, design notes, the layout guide, the crossing corners, the configuration that runs the switch on the drawn core, and a picture of the layout |
 | tests/ | tests of the measurement code, the tables, the sizing, the bound and the layout script |
 
 ## Benches
