@@ -24,7 +24,7 @@ rx_core = rx_series + rx_shunt + detector, drawn (layout/rx_core.py)
 
 ## Results
 
-These figures come from one sign-off run, `bash .ci/run` on a clean clone of commit COMMIT on
+These figures come from one sign-off run, `bash .ci/run` on a clean clone of commit 3ed7562 on
 2026-12-21, at the four locked corners (tt; ss_hot and ss_cold at 1.62 V; ff_hot at 1.98 V) and
 ten mismatch samples at ff_hot. The riesel_guard rows judge the schematic (junction areas, kit
 well diodes, estimated wire capacitance and strap resistance); the rx_core row judges the drawn
@@ -45,7 +45,7 @@ with its reason.
 | zap: every RX device conducting (esd) | at most 10 ns | 3.31 ns | ss_hot | met |
 | hold node time constant (esd) | at least 1 us | 1.61 us | ff_hot | met |
 | detector margin at 20 dBm (det) | at least 0 V | -1.39 V | tt | missed at every corner |
-| detector margin under mismatch (det) | at least 0 V | DETMC | ff_hot, DETMCAT | missed in all ten samples |
+| detector margin under mismatch (det) | at least 0 V | -1.37 V | ff_hot, sample 7 | missed in all ten samples |
 | detector threshold (det) | at most 6 V | 1.49 V | ss_cold | met |
 | supply current (idd) | at most 1 uA | 0.003 uA | tt | met |
 | whole-circuit loss 1 us after each select edge, tt (mode) | at most 2 dB | 1.11 dB | tt | met |
