@@ -154,3 +154,15 @@ def test_broken_stack_fails():
     stack = rx_core.classify(devices, pwells, dnwells)[0]
     with pytest.raises(netlist.NetlistError, match="does not continue"):
         rx_core.chain(stack, pwells)
+
+
+def test_channel_names_every_net():
+    bottom = [(0.0, "ANT"), (3.0, "xd.k1")]
+    top = [(4.0, "ANT"), (12.0, "xd.k1")]
+    plan = rx_core.plan_channel(bottom, top, [])
+    layout = rx_core.Layout("channel")
+    rx_core.draw_channel(layout, plan, 0.0, bottom, top, [], {"ANT"})
+    labels = {label.text: (label.layer, label.texttype) for label in layout.cell.labels}
+    log(f"labels: {labels}")
+    # Ports are pins; inner nets are plain text, named as Magic's flat netlist names them
+    assert labels == {"ANT": rx_core.PIN["met2"], "xd_k1": rx_core.TEXT["met2"]}
