@@ -44,10 +44,12 @@ metal: layout
 sizing:
 	$(PYTHON) tools/sizing.py --tables tables
 
-# Zap bound of the RX arm per corner and candidate: a design print, left out of all
+# Zap bound of the RX arm per corner and candidate against the esd and sp figures of a sign-off
+# run (make signoff first): a design print, left out of all
+RUN ?= build/signoff/riesel_guard
 .PHONY: bound
 bound:
-	$(PYTHON) tools/bound.py --tables tables --netlists ip
+	$(PYTHON) tools/bound.py --tables tables --netlists ip --run $(RUN)
 
 test:
 	$(PYTHON) -m pytest -v tests

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import arm_netlist  # noqa: E402
 import bound  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -497,11 +498,46 @@ def test_feed_without_a_gate_return_raises(tmp_path):
 
 
 def test_number_suffixes():
-    assert bound.number("10f") == close(1e-14)
-    assert bound.number("1.5Meg") == pytest.approx(1.5e6)
-    assert bound.number("2m") == pytest.approx(2e-3)
+    assert arm_netlist.number("10f") == close(1e-14)
+    assert arm_netlist.number("1.5Meg") == pytest.approx(1.5e6)
+    assert arm_netlist.number("2m") == pytest.approx(2e-3)
     with pytest.raises(bound.BoundError):
-        bound.number("ten")
+        arm_netlist.number("ten")
+
+
+# Bench figures of a run
+
+def run_folder(folder, esd, sp):
+    """A signoff run folder whose esd and sp benches printed these figures, {corner: value}."""
+    for corner, value in esd.items():
+        path = folder / "spec" / "esd" / corner
+        path.mkdir(parents=True)
+        (path / "post.log").write_text(f"esd: 1000 points\nant_max_v = {value}\npair_max_v = 3.1\n")
+    for corner, (rx, tx) in sp.items():
+        path = folder / "spec" / "sp" / corner
+        path.mkdir(parents=True)
+        (path / "post.log").write_text(f"ant_rl_rx_db = {rx}\nant_rl_tx_db = {tx}\n")
+    return folder
+
+
+def test_run_figures_by_corner(tmp_path):
+    folder = run_folder(tmp_path, {"tt": 5.5, "ff_hot": 7.25}, {"tt": (8.0, 6.5)})
+    esd = bound.read_run(folder, "esd")
+    assert esd["tt"]["ant_max_v"] == 5.5
+    assert esd["ff_hot"]["ant_max_v"] == 7.25
+    assert bound.run_figure(esd, "ss_cold", "ant_max_v") is None
+    sp = bound.read_run(folder, "sp")
+    assert (sp["tt"]["ant_rl_rx_db"], sp["tt"]["ant_rl_tx_db"]) == (8.0, 6.5)
+
+
+def test_missing_or_empty_run_raises(tmp_path):
+    with pytest.raises(bound.BoundError, match="no esd runs"):
+        bound.read_run(tmp_path, "esd")
+    path = tmp_path / "spec" / "esd" / "tt"
+    path.mkdir(parents=True)
+    (path / "post.log").write_text("esd: transient stopped early\n")
+    with pytest.raises(bound.BoundError, match="no figures"):
+        bound.read_run(tmp_path, "esd")
 
 
 # Whole print
@@ -511,6 +547,21 @@ def test_print_on_the_committed_tables(tmp_path, capsys):
     assert bound.main(["--tables", str(ROOT / "tables"), "--netlists", str(folder)]) == 0
     text = capsys.readouterr().out
     for part in ("== first cut", "== feasibility arm", "== stacked shunt", "== chosen (ip/)", "== summary",
-                 "against its run", "against the esd bench", "no kit spiral at ANT"):
+                 "no run folder given", "no kit spiral at ANT"):
         assert part in text
     log("printed every candidate")
+
+
+def test_print_against_a_run(tmp_path, capsys):
+    folder = netlist_folder(tmp_path / "ip")
+    run = run_folder(tmp_path / "run", {"tt": 1.0, "ss_hot": 2.0, "ss_cold": 3.0, "ff_hot": 4.0}, {"tt": (8.0, 6.5)})
+    assert bound.main(["--tables", str(ROOT / "tables"), "--netlists", str(folder), "--run", str(run)]) == 0
+    text = capsys.readouterr().out
+    assert "against the esd bench of" in text
+    rows = {line.split()[0]: line.split() for line in text.splitlines()
+            if line.split() and line.split()[0] in bound.CORNER_NAMES}
+    for corner, figure in (("tt", 1.0), ("ff_hot", 4.0)):
+        bench, end, difference = float(rows[corner][1]), float(rows[corner][2]), float(rows[corner][3])
+        assert bench == figure
+        assert difference == pytest.approx(end - figure, abs=0.011)
+    log("compared with the run's figures")
