@@ -213,8 +213,9 @@ gate. The arm later widened from 0.5 to 0.7 mm with 360 kohm gate resistors, the
 What broke
 ----------
 
-- The function at ``ff_hot_high_passives``, mended as above; the case stands in
-  ``signoff/pending`` as ``crossing_function`` until the specification's owner makes it a row.
+- The function at ``ff_hot_high_passives``, mended as above. The locked corners stay four, so
+  this case is a recorded run and not a row. Run the mode bench at this crossing again whenever a
+  gate resistor or a feed's C_k changes, and record the figure here.
 - The ``arms`` bench failed at every corner on the first run, because ``rx_series`` and
   ``rx_shunt`` are now inside ``rx_core``; it now instantiates the RX core and runs.
 - ``esd.pair_max_v`` misses 3.6 V at all three crossings, as it does at three locked corners;
