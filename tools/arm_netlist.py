@@ -11,8 +11,9 @@ import numpy as np
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 RESISTOR = "sky130_fd_pr__res_high_po"
-MIMS = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2")
-MIM = MIMS[0]
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+# A cap_mim_m3_2 stacked on it, same card and area capacitance
+STACKED_MIM = "sky130_fd_pr__cap_mim_m3_2"
 KIT_SPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_pr" / "spice"
 INDUCTOR_PREFIX = "sky130_fd_pr__ind_"
 
@@ -302,7 +303,8 @@ class Netlist:
         self.elements = flatten(cells, self.top.name, {p: p for p in self.top.ports}, "", [])
         self.groups = Groups([e for e in self.elements if e.model is None and e.name.split(".")[-1][0] == "r"])
         self.fets = [e for e in self.elements if e.model in (NFET, PFET)]
-        self.passives = [e for e in self.elements if e.model == RESISTOR or e.model in MIMS]
+        self.passives = [e for e in self.elements if e.model in (RESISTOR, MIM)]
+        self.merge_stacked_mims()
         for element in self.fets:
             if len(element.nets) < 4:
                 raise BoundError(f"{element.name}: {len(element.nets)} nets for a transistor")
@@ -326,6 +328,18 @@ class Netlist:
         self.feeds, self.returns = {}, {}
         for stage in self.series + self.shunt:
             self.feeds[stage.gate], self.returns[stage.gate] = self.gate_paths(stage.gate)
+
+    def merge_stacked_mims(self):
+        """Fold each cap_mim_m3_2 into the cap_mim_m3_1 of its size on the same two nets."""
+        for stacked in [e for e in self.elements if e.model == STACKED_MIM]:
+            ends = set(stacked.nets[:2])
+            partners = [e for e in self.passives if e.model == MIM and set(e.nets[:2]) == ends
+                        and e.get("w") == stacked.get("w") and e.get("l") == stacked.get("l")]
+            if not partners:
+                raise BoundError(f"{stacked.name}: no cap_mim_m3_1 of its size beneath it")
+            partner = partners[0]
+            partner.params = {**partner.params, "m": str(partner.get("m", 1) + stacked.get("m", 1))}
+            self.elements.remove(stacked)
 
     def chain(self, start, end, blocked, arm, used=()):
         """The one chain of nfet_01v8 from start to end through wire groups, avoiding blocked groups."""
@@ -400,7 +414,7 @@ class Netlist:
                 chain.append(others[0])
             kinds = {e.model for e in chain}
             if group(net) == group("ant"):
-                if not kinds & set(MIMS):
+                if MIM not in kinds:
                     raise BoundError(f"gate {gate} has a resistor path to ANT without a blocking MIM "
                                      f"({', '.join(e.name for e in chain)})")
                 feeds.append((chain, net))
@@ -442,7 +456,7 @@ class Netlist:
                             roles.setdefault(net, (f"{prefix}_gate", k))
 
         # Carry a role across each MIM to a net that has none
-        mims = [e for e in self.passives if e.model in MIMS]
+        mims = [e for e in self.passives if e.model == MIM]
         grown = True
         while grown:
             grown = False
@@ -459,7 +473,7 @@ class Netlist:
         group = self.groups.find
         ends = {group(stage.upper), group(stage.lower)}
         return sum(mim_value(table, e) for e in self.passives
-                   if e.model in MIMS and {group(n) for n in e.nets[:2]} == ends)
+                   if e.model == MIM and {group(n) for n in e.nets[:2]} == ends)
 
     def arm(self, table, name="chosen (ip/)"):
         """The RX arm and the TX arm at one corner's resistor and MIM values."""
@@ -475,7 +489,7 @@ class Netlist:
                 if self.feeds[stage.gate]:
                     chain, _ = self.feeds[stage.gate][0]
                     r_k = sum(resistor_value(table, e, notes) for e in chain if e.model == RESISTOR)
-                    c_k = 1 / sum(1 / mim_value(table, e) for e in chain if e.model in MIMS)
+                    c_k = 1 / sum(1 / mim_value(table, e) for e in chain if e.model == MIM)
                     if not returns:
                         raise BoundError(f"{stage.instances[0].name}: a feed on gate {stage.gate} but no resistor "
                                          "from the gate to a bus")
@@ -510,7 +524,7 @@ class Netlist:
         bare = 0
         for element in self.passives:
             bottom = element.nets[1]
-            if element.model not in MIMS or bottom in grounds or bottom in drawn:
+            if element.model != MIM or bottom in grounds or bottom in drawn:
                 continue
             bare += 1
             role = roles.get(bottom)
@@ -565,7 +579,7 @@ class Netlist:
         while grown:
             grown = False
             for element in self.elements:
-                if element.model not in (*MIMS, RESISTOR, None) or any(element is e for e in picked):
+                if element.model not in (MIM, RESISTOR, None) or any(element is e for e in picked):
                     continue
                 if nets & set(element.nets[:2]):
                     picked.append(element)
@@ -580,7 +594,7 @@ class Netlist:
 
         elements, notes = [], []
         for element in inner + picked:
-            if element.model in MIMS:
+            if element.model == MIM:
                 kind, value = "c", mim_value(table, element)
             elif element.model == RESISTOR:
                 kind, value = "r", resistor_value(table, element, notes)
