@@ -60,8 +60,11 @@ xcqf pf VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * Bus paths to VSS, on only in a zap
 * Each bus takes 0.2 to 1 mA from the feeds through R_G; 50 um holds it
 * under 0.05 V on the plateau. It peaks near 0.3 V in the edge, before P rises.
+* Powered in TX, the shunt bus sits at VDD behind its 1 kohm select resistor
+* when a zap begins; 100 um pulls it down within the edge, so that the shunt
+* gate's limit acts from the bus.
 xpseries BSERIES p VSS VSS sky130_fd_pr__nfet_01v8 w=50 nf=10 l=0.15 ad=7.25 as=8.7 pd=2.9 ps=13.48 m=1
-xpshunt BSHUNT p VSS VSS sky130_fd_pr__nfet_01v8 w=20 nf=4 l=0.15 ad=2.9 as=4.35 pd=1.16 ps=11.74 m=1
+xpshunt BSHUNT p VSS VSS sky130_fd_pr__nfet_01v8 w=100 nf=20 l=0.15 ad=14.5 as=15.95 pd=5.8 ps=16.38 m=1
 xhseries BSERIES H VSS VSS sky130_fd_pr__nfet_01v8 w=50 nf=10 l=0.15 ad=7.25 as=8.7 pd=2.9 ps=13.48 m=1
 xhshunt BSHUNT H VSS VSS sky130_fd_pr__nfet_01v8 w=20 nf=4 l=0.15 ad=2.9 as=4.35 pd=1.16 ps=11.74 m=1
 
@@ -83,11 +86,19 @@ xcq p VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 xdp p p H p sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58
 
 * Threshold string, seven 5 um units from ANT to H
-* At 1 uA a unit drops 0.48 V at ff_hot (kit table), so the string draws under
-* 1 uA below about 3.4 V of ANT peak. The upper three units take their
-* p-wells from tap 4, which keeps every string p-well within a junction of the
-* deep n-well in a zap.
-xs1 ANT ANT t1 t4 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58
+* At 1 uA a unit drops 0.48 V at ff_hot (kit table). The upper three units
+* take their p-wells from tap 4, which keeps every string p-well within a
+* junction of the deep n-well in a zap.
+* Feed it through a 10 ns low-pass, 10 kohm into 1 pF
+* The TX swing then stays off the string's junctions and p-wells (about 55 mV
+* left at 0.9 GHz and 20 dBm), while a zap lasts ten time constants. The
+* 1 pF is two 2 pF MIMs in series, so that each holds half of a zap.
+xrs ANT stringtop DNW sky130_fd_pr__res_high_po w=0.35 l=9.08
+xcs1 stringtop stringmid sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+cps1 stringmid VSS 12f
+xcs2 stringmid VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xbleeds stringmid VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1004
+xs1 stringtop stringtop t1 t4 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58
 xs2 t1 t1 t2 t4 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58
 xs3 t2 t2 t3 t4 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58
 xs4 t3 t3 t4 t5 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58
@@ -98,6 +109,18 @@ xs7 t6 t6 H t6 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.5
 * Hold node: 10 pF and 200 kohm, 2 us
 xch H VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xrh H VSS VSS sky130_fd_pr__res_high_po w=0.35 l=200
+
+* Hold the string's p-wells on H at RF
+* The shared deep n-well carries about 0.2 of ANT's swing in TX; through
+* their well diodes the p-wells would follow it while the filtered string
+* sits still, 0.6 V of forward bias at 20 dBm. Each MIM is ten times its
+* well diode.
+xca4 t4 H sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+cpa4 H VSS 4f
+xca5 t5 H sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+cpa5 H VSS 1f
+xca6 t6 H sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+cpa6 H VSS 2f
 
 * String p-wells to the shared deep n-well
 xws4 t4 DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=160 perim=52
@@ -119,5 +142,6 @@ xsub VSS DNW sky130_fd_pr__model__parasitic__diode_ps2dn area=3000 perim=250
 
 * estimated wire
 cwh H VSS 10f
+cwstring stringtop VSS 5f
 cwp p VSS 10f
 .ends detector

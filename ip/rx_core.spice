@@ -12,14 +12,28 @@ xdetector ANT f1 f2 f3 f4 f5 fh GSERIES GSHUNT upper mid ZDNW hold VDD VSS detec
 .subckt rx_series ANT RX G F1 F2 F3 F4 F5 NODE1 UPPER MID NODE4 DNW VSS
 
 * 3 mm top device: runs saturated in a zap, so it is the widest
-* Top p-well tied straight to node 2, no body resistor
-* The saturated device's impact-ionisation current, 2 to 15 mA in a zap,
-* lifts any body resistor's end by volts; the kit's junctions carry no forward
-* current in ngspice, so nothing in the model would stop it. Node 2 sits 0.5
-* to 0.8 V under the source in a zap and moves with it at RF when on.
-xm1 d1 F1 NODE1 UPPER sky130_fd_pr__nfet_01v8 w=100 nf=20 l=0.15 ad=14.5 as=15.95 pd=5.8 ps=16.38 m=30
+* Body on its own source through R_B, so that in TX its p-well floats at RF
+* midway between ANT and node 1
+xm1 d1 F1 NODE1 b1 sky130_fd_pr__nfet_01v8 w=100 nf=20 l=0.15 ad=14.5 as=15.95 pd=5.8 ps=16.38 m=30
 xrg1 G F1 DNW sky130_fd_pr__res_high_po w=0.35 l=39.2
-xpw1 UPPER DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=1650 perim=175
+xrb1 b1 NODE1 DNW sky130_fd_pr__res_high_po w=0.35 l=4.06
+xpw1 b1 DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=1650 perim=175
+
+* Top body tie to node 2, on with device 2
+* The saturated top device's impact-ionisation current, 2 to 15 mA in a zap,
+* would lift its p-well by volts through R_B, and node 1 stands too high for a
+* deep n-well bias under 3.6 V. The tie holds the p-well on node 2 instead,
+* 0.5 to 0.9 V under the source. It shares device 2's gate: on in RX mode and
+* in a zap, off in TX. Its own p-well floats at RF on R_B.
+xtie b1 F2 UPPER bt sky130_fd_pr__nfet_01v8 w=50 nf=10 l=0.15 ad=7.25 as=8.7 pd=2.9 ps=13.48 m=1
+xrbt bt UPPER DNW sky130_fd_pr__res_high_po w=0.35 l=4.06
+xpwt bt DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=80 perim=40
+* Hold the tie's p-well midway between its ends at RF
+* Left to its well diode it follows the deep n-well, and its drain junction
+* on the top p-well came to 0.57 V forward at 20 dBm, 1.8 GHz, tt.
+xcbt1 b1 bt sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcbt2 UPPER bt sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+cpbt bt VSS 1f
 xcf1 ANT NODE1 sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 ccf1 NODE1 VSS 10f
 
@@ -82,6 +96,18 @@ xm1 d1 F s1 b1 sky130_fd_pr__nfet_01v8 w=100 nf=20 l=0.15 ad=14.5 as=15.95 pd=5.
 xrg1 G F VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
 xrb1 b1 s1 VSS sky130_fd_pr__res_high_po w=0.35 l=4.06
 xpw1 b1 dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=825 perim=115
+
+* Gate limit, four 5 um units from the gate to the bus
+* Powered in TX, the feed's C_k holds VDD when a zap begins and the zap adds
+* to it (V_GS 4.4 V at ff_hot). The units hold the gate within about 3.5 V of
+* the bus, which the detector's bus paths pull to VSS in a zap. Gate and bus
+* sit at the same level when powered, so the units idle in either mode. They
+* share one p-well on the bus, in this deep n-well, which stays still at RF.
+xl1 F F l1 G sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58
+xl2 l1 l1 l2 G sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58
+xl3 l2 l2 l3 G sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58
+xl4 l3 l3 G G sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58
+xpwl G dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=80 perim=40
 
 * deep n-well, floating at RF
 xsub VSS dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=1600 perim=160
