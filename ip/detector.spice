@@ -89,14 +89,15 @@ xdp p p H p sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58
 * At 1 uA a unit drops 0.48 V at ff_hot (kit table). The upper three units
 * take their p-wells from tap 4, which keeps every string p-well within a
 * junction of the deep n-well in a zap.
-* Feed it through a 10 ns low-pass, 10 kohm into 1 pF
+* Feed it through a 10 ns low-pass, 20 kohm into 0.5 pF
 * The TX swing then stays off the string's junctions and p-wells (about 55 mV
-* left at 0.9 GHz and 20 dBm), while a zap lasts ten time constants. The
-* 1 pF is two 2 pF MIMs in series, so that each holds half of a zap.
-xrs ANT stringtop DNW sky130_fd_pr__res_high_po w=0.35 l=9.08
-xcs1 stringtop stringmid sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-cps1 stringmid VSS 12f
-xcs2 stringmid VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+* left at 0.9 GHz and 20 dBm), while a zap lasts ten time constants; 20 kohm
+* on ANT costs 0.01 dB. The 0.5 pF is two 1 pF MIMs in series, so that each
+* holds half of a zap.
+xrs ANT stringtop DNW sky130_fd_pr__res_high_po w=0.35 l=19.1
+xcs1 stringtop stringmid sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+cps1 stringmid VSS 6f
+xcs2 stringmid VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xbleeds stringmid VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1004
 xs1 stringtop stringtop t1 t4 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58
 xs2 t1 t1 t2 t4 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58

@@ -12,11 +12,11 @@ xdetector ANT f1 f2 f3 f4 f5 fh GSERIES GSHUNT upper mid ZDNW hold VDD VSS detec
 .subckt rx_series ANT RX G F1 F2 F3 F4 F5 NODE1 UPPER MID NODE4 DNW VSS
 
 * 3 mm top device: runs saturated in a zap, so it is the widest
-* Body on its own source through R_B, so that in TX its p-well floats at RF
-* midway between ANT and node 1
+* Body on its own source through 20 kohm, so that in TX its p-well floats at
+* RF between ANT and node 1
 xm1 d1 F1 NODE1 b1 sky130_fd_pr__nfet_01v8 w=100 nf=20 l=0.15 ad=14.5 as=15.95 pd=5.8 ps=16.38 m=30
 xrg1 G F1 DNW sky130_fd_pr__res_high_po w=0.35 l=39.2
-xrb1 b1 NODE1 DNW sky130_fd_pr__res_high_po w=0.35 l=4.06
+xrb1 b1 NODE1 DNW sky130_fd_pr__res_high_po w=0.35 l=19.1
 xpw1 b1 DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=1650 perim=175
 
 * Top body tie to node 2, on with device 2
@@ -97,16 +97,17 @@ xrg1 G F VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
 xrb1 b1 s1 VSS sky130_fd_pr__res_high_po w=0.35 l=4.06
 xpw1 b1 dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=825 perim=115
 
-* Gate limit, four 5 um units from the gate to the bus
+* Gate limit, four 10 um units from the gate to the bus
 * Powered in TX, the feed's C_k holds VDD when a zap begins and the zap adds
 * to it (V_GS 4.4 V at ff_hot). The units hold the gate within about 3.5 V of
-* the bus, which the detector's bus paths pull to VSS in a zap. Gate and bus
+* the bus, which the detector's bus paths pull to VSS in a zap; unpowered they
+* take 0.35 V off the gate at ff_hot and none at ss_cold. Gate and bus
 * sit at the same level when powered, so the units idle in either mode. They
 * share one p-well on the bus, in this deep n-well, which stays still at RF.
-xl1 F F l1 G sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58
-xl2 l1 l1 l2 G sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58
-xl3 l2 l2 l3 G sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58
-xl4 l3 l3 G G sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58
+xl1 F F l1 G sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=10.6 ps=10.6
+xl2 l1 l1 l2 G sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=10.6 ps=10.6
+xl3 l2 l2 l3 G sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=10.6 ps=10.6
+xl4 l3 l3 G G sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=10.6 ps=10.6
 xpwl G dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=80 perim=40
 
 * deep n-well, floating at RF
