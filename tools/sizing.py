@@ -98,7 +98,7 @@ TX_SHUNT_DEPTH = 6
 TX_SERIES_DEPTH = 3
 TX_SERIES_WIDTH = 700.0
 TX_SHUNT_WIDTH = 300.0
-GATE_RESISTOR = {"rx_shunt": 50e3, "tx_series": 360e3, "tx_shunt": 100e3}
+GATE_RESISTOR = {"rx_shunt": 50e3, "tx_series": 360e3, "tx_shunt": 500e3}
 BODY_RESISTOR = {"rx_series": 50e3, "rx_shunt": 50e3, "tx_series": 50e3, "tx_shunt": 50e3}
 FEED_FORWARD = {
     "rx_series": [940e-15, 433e-15, 121e-15, 0.0, 87e-15],
@@ -554,7 +554,9 @@ def size(tables):
                             "simulation as 500 kohm at 0.5 mm and scaled with the width to keep the gate's "
                             "time constant; 1.4 times that left this arm on 1 us after an edge to RX with "
                             "fast devices and high passives, and the edge rule yields",
-               "tx_shunt": "floats the off gates at 0.9 GHz with margin, set in simulation"}
+               "tx_shunt": "holds the off gates near their midpoints through a zap in TX mode, when "
+                           "TX follows ANT through the on TX series arm; 100 kohm left 4.6 V from the top "
+                           "drain to its gate at ff_hot, set in simulation"}
     cg_off, cg_on, _ = gate_capacitances(tables)
     for block, width in widths.items():
         r_float = FLOAT_PRODUCT / (omega * cg_off * width)
