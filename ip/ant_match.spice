@@ -1,10 +1,11 @@
 * Antenna match
 .subckt ant_match ANT VSS
 
-* Kit spiral from ANT, 5.8 nH with about 3.5 ohm
-* It sits between the two modes' resonances: about 2.7 pF in RX mode and
-* 1.3 pF in TX mode resonate at 1.3 and 1.9 GHz.
-xspiral ANT cold centre VSS sky130_fd_pr__ind_05_125
+* Kit spiral from ANT, 9.9 nH with about 4 ohm
+* It sits between the two modes' resonances at 0.9 GHz and 1.8 GHz; the
+* 5.8 nH spiral sat below both and left the TX path 2.7 to 3.1 dB of loss
+* at 0.9 GHz.
+xspiral ANT cold centre VSS sky130_fd_pr__ind_05_220
 
 * Two 100 pF blocking MIMs in series at the cold end
 * They block DC and split a 6 V zap into about 3 V each; at 0.9 GHz

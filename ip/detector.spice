@@ -4,35 +4,43 @@
 * Gate feeds, ANT to each gate: res_high_po, then a DC-blocking MIM
 * Each gate settles at ANT x R_G / (R_G + R_k) in a zap; R_k C_g stays
 * far below the 10 ns edge, and w R_k C_g >= 5 floats the gate at RF.
-* The MIM's met3 plate faces the gate, away from ANT; its 0.6% to VSS is
-* drawn explicitly. (R_G + R_k) C_k sets both the sag over the pulse and the
-* settling after a select edge, 0.5 us on every gate: 1 us after an edge
+* Each C_k is a cap_mim_m3_2 stacked over a cap_mim_m3_1 of the same size, in
+* parallel: the met3 plate faces the gate, away from ANT, and the stack halves
+* it per pF. Its 0.6% of the m3_1 half to VSS is drawn explicitly.
+* (R_G + R_k) C_k sets both the sag over the pulse and the settling after a
+* select edge, 0.5 us on every gate: 1 us after an edge
 * the gates are under V_T in TX and near VDD in RX at the slow corners.
 * Every resistor here with an end that a zap lifts sits over the deep n-well,
 * its body, which stays within 3.6 V of both ends.
 * Upper gates swing near ANT in TX, so a low R_k costs little there:
 * 0.5, 0.7 and 1 kohm give 2 to 4 ns edges and w R_k C_g,off of 7 to 12.
 xrk1 ANT k1 DNW sky130_fd_pr__res_high_po w=1.41 l=0.96
-xck1 k1 F1 sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5
-cpk1 F1 VSS 72f
+xck1 k1 F1 sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8
+xck1s F1 k1 sky130_fd_pr__cap_mim_m3_2 w=54.8 l=54.8
+cpk1 F1 VSS 36f
 xrk2 ANT k2 DNW sky130_fd_pr__res_high_po w=1.41 l=1.83
-xck2 k2 F2 sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5
-cpk2 F2 VSS 72f
+xck2 k2 F2 sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8
+xck2s F2 k2 sky130_fd_pr__cap_mim_m3_2 w=54.8 l=54.8
+cpk2 F2 VSS 36f
 xrk3 ANT k3 DNW sky130_fd_pr__res_high_po w=1.41 l=3.13
-xck3 k3 F3 sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5
-cpk3 F3 VSS 72f
+xck3 k3 F3 sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8
+xck3s F3 k3 sky130_fd_pr__cap_mim_m3_2 w=54.8 l=54.8
+cpk3 F3 VSS 36f
 * 2 kohm into 20 kohm: 0.91 of ANT
 xrk4 ANT k4 DNW sky130_fd_pr__res_high_po w=1.41 l=7.48
-xck4 k4 F4 sky130_fd_pr__cap_mim_m3_1 w=105 l=105
-cpk4 F4 VSS 132f
+xck4 k4 F4 sky130_fd_pr__cap_mim_m3_1 w=74.2 l=74.2
+xck4s F4 k4 sky130_fd_pr__cap_mim_m3_2 w=74.2 l=74.2
+cpk4 F4 VSS 66f
 * 2.2 kohm into 10 kohm: 0.82 of ANT
 xrk5 ANT k5 DNW sky130_fd_pr__res_high_po w=1.41 l=8.35
-xck5 k5 F5 sky130_fd_pr__cap_mim_m3_1 w=141 l=141
-cpk5 F5 VSS 240f
+xck5 k5 F5 sky130_fd_pr__cap_mim_m3_1 w=99.7 l=99.7
+xck5s F5 k5 sky130_fd_pr__cap_mim_m3_2 w=99.7 l=99.7
+cpk5 F5 VSS 120f
 * Shunt feed, 5.5 kohm into 8 kohm: 3.5 V at ANT = 6 V
 xrkh ANT kh DNW sky130_fd_pr__res_high_po w=1.41 l=22.7
-xckh kh FH sky130_fd_pr__cap_mim_m3_1 w=141 l=141
-cpkh FH VSS 240f
+xckh kh FH sky130_fd_pr__cap_mim_m3_1 w=99.7 l=99.7
+xckhs FH kh sky130_fd_pr__cap_mim_m3_2 w=99.7 l=99.7
+cpkh FH VSS 120f
 
 * Shunt gate follower, fast turn-on in the first nanoseconds
 * Before the shunt conducts, ANT rises 6.6 V a nanosecond on the pulser's
