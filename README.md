@@ -5,8 +5,8 @@ cellular-IoT transceiver on SKY130. It carries a 20 dBm TX signal to the antenna
 receiver a low-loss path, and takes a positive zap on the antenna through its own RX
 transistors, which frequency feeds from the antenna and an all-NMOS detector turn on. Every
 switch transistor is a stacked nfet_01v8 in deep n-well with its own res_high_po gate resistor
-and, apart from the top RX series device, whose p-well sits on the node below it, its own body
-resistor. The design ports the stacked
+and body resistor; the top RX series device's p-well also has a tie to the node below it that
+conducts only in RX mode and in a zap. The design ports the stacked
 series-shunt switch and the transient detector of the 0.18 um thesis "ESD Protection Design of
 900-1800 MHz High-Power CMOS T/R Switch for GSM Cellular Applications" (chapter 3, type 1) to
 SKY130's 1.8 V devices.
@@ -14,7 +14,7 @@ SKY130's 1.8 V devices.
 ```
             TX o---[tx_series 3 x 0.7 mm]---+---[rx_series 3 mm + 4 x 2.5 mm]---o RX
                 |                           |                                |
-          [tx_shunt 6 x 0.3 mm]            ANT---[ant_match 5.8 nH]    [rx_shunt 1.5 mm]
+          [tx_shunt 6 x 0.3 mm]            ANT---[ant_match 9.9 nH]    [rx_shunt 1.5 mm]
                 |                           |                                |
                VSS                     [detector]--feeds R_k, C_k--> RX gates
 TXEN -> [seldrv] -> TX series gates, RX shunt gate (each through its own resistor)
@@ -64,10 +64,17 @@ The RX arm takes the zap through frequency feeds from ANT to every RX gate. ANT 
 at tt and ss_cold and reaches 6.57 V at ss_hot and 7.15 V at ff_hot, where the top RX series
 device, whose gate cannot rise above ANT, runs saturated. The detector's hold node H moves under
 1 mV at 20 dBm, but the top RX series gate's mean rises 20 mV between 1.8 and 2.3 V of ANT peak under a
-1.8 GHz tone, and the detector margin counts that node. The kit spiral at ANT that brings the RX
-loss at 1.8 GHz to 1.1 to 1.5 dB costs the 900 MHz band: there the TX path loses 2.7 to 3.0 dB
-and the RX path 2.1 to 2.4 dB (sp bench, not a row). `doc/design_notes.rst` reads the zap device
+1.8 GHz tone, and the detector margin counts that node. The kit spiral at ANT is the 9.9 nH one
+since commit 62d4d6d: at 0.9 GHz the TX path loses 1.3 to 1.5 dB and the RX path 1.0 to 1.1 dB,
+at 1.8 GHz the RX path 1.3 to 1.7 dB (sp bench, `signoff sim` at the four corners; the 5.8 nH
+spiral gave 2.7 to 3.1 dB of TX loss at 0.9 GHz). `doc/design_notes.rst` reads the zap device
 by device and records each attempt.
+
+A zap on ANT while the switch is powered in TX mode reaches the power amplifier: the TX pin
+follows ANT through the on TX series arm and peaks at 4.5 V at tt and 5.1 V at ff_hot (4.2 to
+5.1 V over the corners) for the pulse's 100 ns, with TX on 50 ohm (zaptx bench, schematic,
+`signoff sim`, commit 62d4d6d). Size the amplifier's output protection for it. In that zap the
+largest terminal pair inside the switch is 3.65 V at tt and 3.90 V at ff_hot, against 3.6 V.
 
 The nf bench prints two figures at 1.8 GHz in RX mode. `rx_nf_1g8_db`, the row's figure, is
 ngspice's .noise figure with both ports referred to 290 K. `rx_nf_passive_1g8_db` is the figure
@@ -135,6 +142,7 @@ of each candidate sizing from the kit's output curves (a hand model, not a simul
 | arms | AC of each TX stack alone and of the RX core in each mode at 1.8 GHz | shunt capacitance and on-resistance |
 | p1db | transient at 0.9 GHz, TX mode, detector live, 0/20/22/24 dBm steps of 1.2 us | input 1 dB compression, bus and gate shifts, drift at each step's end |
 | esd | 1.2 A, 100 ns zap into ANT, every other pin floating | ANT peak, largest terminal pair, well-junction forward bias, turn-on time, H's rise and hold time constant |
+| zaptx | the same zap, powered in TX mode: VDD through 2 ohm with 1 nF, TX and RX on 50 ohm | ANT, TX and RX peaks, the RX shunt gate's peak, largest terminal pair, well-junction forward bias |
 | det | TX tone raised in steps, TX mode, powered | detector threshold and margin, string drop |
 | idd | transient in TX, RX and isolation modes, 12 us each, the last microsecond read | supply current |
 | mode | transient TX to RX to TX with tones | loss 1 us after each select edge |
