@@ -152,12 +152,12 @@ xsub VSS DNW sky130_fd_pr__model__parasitic__diode_ps2dn area=3000 perim=250
 * Deep n-well limit, two 40 um units to VDD
 * Powered, the bias feed's MIMs hold VDD on the deep n-well when a zap begins
 * and the zap adds 0.55 of ANT, 5.4 V to substrate at ff_hot. The units hold it
-* to about 3.5 V. They idle at VDD when powered, and 2 kohm into 4 pF keeps the
-* well's RF off their junctions; 0.5 kohm held the well lower but loaded the
-* RX-mode chain with 0.11 dB of loss. Their p-well sits on VDD, in a deep
+* to about 3.5 V. They idle at VDD when powered, and 1 kohm into 4 pF keeps the
+* well's RF off their junctions; it costs 0.03 dB of RX loss on the on stack's
+* chain capacitance, 0.5 kohm cost 0.11 dB. Their p-well sits on VDD, in a deep
 * n-well of its own on VDD. Unpowered, they charge the floating VDD to about
 * 2.5 V, which powers the select drivers with their inputs low.
-xrdl DNW dl DNW sky130_fd_pr__res_high_po w=0.35 l=1.07
+xrdl DNW dl DNW sky130_fd_pr__res_high_po w=1.41 l=3.13
 xcdl dl VDD sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 cpdl VDD VSS 25f
 xdl1 dl dl dl1 VDD sky130_fd_pr__nfet_01v8 w=40 nf=8 l=0.15 ad=11.6 as=11.6 pd=44.6 ps=44.6
