@@ -65,16 +65,16 @@ at tt and ss_cold and reaches 6.57 V at ss_hot and 7.15 V at ff_hot, where the t
 device, whose gate cannot rise above ANT, runs saturated. The detector's hold node H moves under
 1 mV at 20 dBm, but the top RX series gate's mean rises 20 mV between 1.8 and 2.3 V of ANT peak under a
 1.8 GHz tone, and the detector margin counts that node. The kit spiral at ANT is the 9.9 nH one
-since commit 62d4d6d: at 0.9 GHz the TX path loses 1.3 to 1.5 dB and the RX path 1.0 to 1.1 dB,
+since commit 62d4d6d: at 0.9 GHz the TX path loses 1.3 to 1.5 dB and the RX path 1.0 to 1.2 dB,
 at 1.8 GHz the RX path 1.3 to 1.7 dB (sp bench, `signoff sim` at the four corners; the 5.8 nH
 spiral gave 2.7 to 3.1 dB of TX loss at 0.9 GHz). `doc/design_notes.rst` reads the zap device
 by device and records each attempt.
 
 A zap on ANT while the switch is powered in TX mode reaches the power amplifier: the TX pin
-follows ANT through the on TX series arm and peaks at 4.5 V at tt and 5.1 V at ff_hot (4.2 to
-5.1 V over the corners) for the pulse's 100 ns, with TX on 50 ohm (zaptx bench, schematic,
-`signoff sim`, commit 62d4d6d). Size the amplifier's output protection for it. In that zap the
-largest terminal pair inside the switch is 3.65 V at tt and 3.90 V at ff_hot, against 3.6 V.
+follows ANT through the on TX series arm and peaks at 4.5 V at tt and 5.0 V at ff_hot (4.2 to
+5.0 V over the corners) for the pulse's 100 ns, with TX on 50 ohm (zaptx bench, schematic,
+`signoff sim`, commit f6e63e0). Size the amplifier's output protection for it. In that zap the
+largest terminal pair inside the switch is 3.55 V at tt and 3.89 V at ff_hot, against 3.6 V.
 
 The nf bench prints two figures at 1.8 GHz in RX mode. `rx_nf_1g8_db`, the row's figure, is
 ngspice's .noise figure with both ports referred to 290 K. `rx_nf_passive_1g8_db` is the figure
