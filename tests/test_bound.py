@@ -459,6 +459,23 @@ def test_netlist_reader_known_answers(tmp_path):
     assert (tx.series, tx.shunt) == ([500.0], [300.0])
 
 
+def test_stacked_mim_adds_to_the_one_beneath(tmp_path):
+    # Two stacked halves of 100 x 25 give the 10 pF of one 100 x 50
+    halves = ("xck2 ANT k2 sky130_fd_pr__cap_mim_m3_1 w=100 l=50",
+              "xck2 ANT k2 sky130_fd_pr__cap_mim_m3_1 w=100 l=25\n"
+              "xck2s k2 ANT sky130_fd_pr__cap_mim_m3_2 w=100 l=25")
+    arm, _ = bound.Netlist(netlist_folder(tmp_path / "ip", change=halves)).arm(passive_table())
+    print(f"bound test: stacked C_k {arm.series[1].feed.c_k * 1e12:.2f} pF", flush=True)
+    assert arm.series[1].feed.c_k == close(10e-12)
+
+
+def test_stacked_mim_without_a_partner_raises(tmp_path):
+    alone = ("xck2 ANT k2 sky130_fd_pr__cap_mim_m3_1 w=100 l=50",
+             "xck2 ANT k2 sky130_fd_pr__cap_mim_m3_2 w=100 l=50")
+    with pytest.raises(bound.BoundError, match="beneath"):
+        bound.Netlist(netlist_folder(tmp_path / "ip", change=alone))
+
+
 def test_netlist_without_feeds_prints_ideal_gates(tmp_path):
     folder = netlist_folder(tmp_path / "ip", drop=("xck1", "xck2", "xckh", "xrk1", "xrk2", "xrkh", "cpk1"))
     arm, _ = bound.Netlist(folder).arm(passive_table())

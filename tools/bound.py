@@ -24,6 +24,8 @@ TABLE_KEYS = ["output", "terminal_on_ff_per_um", "terminal_off_ff_per_um", "off"
 NFET = "sky130_fd_pr__nfet_01v8"
 RESISTOR = "sky130_fd_pr__res_high_po"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
+# A cap_mim_m3_2 stacked on it, same card and area capacitance
+STACKED_MIM = "sky130_fd_pr__cap_mim_m3_2"
 PFET = "sky130_fd_pr__pfet_01v8"
 
 # Zap
@@ -826,6 +828,7 @@ class Netlist:
         self.groups = Groups([e for e in self.elements if e.model is None and e.name.split(".")[-1][0] == "r"])
         self.fets = [e for e in self.elements if e.model in (NFET, PFET)]
         self.passives = [e for e in self.elements if e.model in (RESISTOR, MIM)]
+        self.merge_stacked_mims()
         for element in self.fets:
             if len(element.nets) < 4:
                 raise BoundError(f"{element.name}: {len(element.nets)} nets for a transistor")
@@ -849,6 +852,18 @@ class Netlist:
         self.feeds, self.returns = {}, {}
         for stage in self.series + self.shunt:
             self.feeds[stage.gate], self.returns[stage.gate] = self.gate_paths(stage.gate)
+
+    def merge_stacked_mims(self):
+        """Fold each cap_mim_m3_2 into the cap_mim_m3_1 of its size on the same two nets."""
+        for stacked in [e for e in self.elements if e.model == STACKED_MIM]:
+            ends = set(stacked.nets[:2])
+            partners = [e for e in self.passives if e.model == MIM and set(e.nets[:2]) == ends
+                        and e.get("w") == stacked.get("w") and e.get("l") == stacked.get("l")]
+            if not partners:
+                raise BoundError(f"{stacked.name}: no cap_mim_m3_1 of its size beneath it")
+            partner = partners[0]
+            partner.params["m"] = str(partner.get("m", 1) + stacked.get("m", 1))
+            self.elements.remove(stacked)
 
     def chain(self, start, end, blocked, arm, used=()):
         """The one chain of nfet_01v8 from start to end through wire groups, avoiding blocked groups."""
