@@ -55,6 +55,11 @@ test:
 signoff:
 	signoff run $(CONFIG)
 
+# The zap powered in RX mode, TX on 50 ohm: a recorded run, left out of the sign-off
+.PHONY: zaprx
+zaprx:
+	signoff sim $(CONFIG) zaptx --corner $(CORNER) --at txmode=0 --out build/zaprx/$(CORNER)
+
 # One bench at one corner: make sim BENCH=sp CORNER=tt
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

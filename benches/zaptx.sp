@@ -8,11 +8,12 @@ rsupply supply vdd 2
 cdecouple vdd 0 1n
 cvdd vdd 0 100f
 
-* TX mode select through 50 ohm and pads
-vtxen txens 0 {vdd}
+* TX mode select through 50 ohm and pads; txmode=0 selects RX mode (make zaprx)
+.param txmode=1
+vtxen txens 0 {vdd * txmode}
 rtxen txens txen 50
 ctxen txen 0 100f
-vrxen rxens 0 0
+vrxen rxens 0 {vdd * (1 - txmode)}
 rrxen rxens rxen 50
 crxen rxen 0 100f
 

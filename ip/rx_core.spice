@@ -97,6 +97,13 @@ xrg1 G F VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
 xrb1 b1 s1 VSS sky130_fd_pr__res_high_po w=0.35 l=4.06
 xpw1 b1 dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=825 perim=115
 
+* Body tie to the source, on with the gate
+* Powered in RX mode, a zap finds the series stack already on: RX rises to
+* 2.8 to 3.1 V while this gate reaches only 2.3 to 2.7 V, and the saturated
+* shunt's impact-ionisation current lifted its p-well 6 to 13 V through R_B.
+* The tie shares the gate, so the p-well still floats at RF in RX mode.
+xtie b1 F s1 b1 sky130_fd_pr__nfet_01v8 w=50 nf=10 l=0.15 ad=7.25 as=8.7 pd=2.9 ps=13.48 m=1
+
 * Gate limit, four 10 um units from the gate to the bus
 * Powered in TX, the feed's C_k holds VDD when a zap begins and the zap adds
 * to it (V_GS 4.4 V at ff_hot). The units hold the gate within about 3.5 V of
