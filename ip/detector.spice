@@ -36,8 +36,9 @@ xrk5 ANT k5 DNW sky130_fd_pr__res_high_po w=1.41 l=8.35
 xck5 k5 F5 sky130_fd_pr__cap_mim_m3_1 w=99.7 l=99.7
 xck5s F5 k5 sky130_fd_pr__cap_mim_m3_2 w=99.7 l=99.7
 cpk5 F5 VSS 120f
-* Shunt feed, 5.5 kohm into 8 kohm: 3.5 V at ANT = 6 V
-xrkh ANT kh DNW sky130_fd_pr__res_high_po w=1.41 l=22.7
+* Shunt feed, 4.7 kohm into 8 kohm: 0.63 of ANT, which the shunt's gate limit
+* holds under about 3.5 V
+xrkh ANT kh DNW sky130_fd_pr__res_high_po w=1.41 l=19.2
 xckh kh FH sky130_fd_pr__cap_mim_m3_1 w=99.7 l=99.7
 xckhs FH kh sky130_fd_pr__cap_mim_m3_2 w=99.7 l=99.7
 cpkh FH VSS 120f

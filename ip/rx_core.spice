@@ -104,17 +104,17 @@ xpw1 b1 dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=825 perim=115
 * The tie shares the gate, so the p-well still floats at RF in RX mode.
 xtie b1 F s1 b1 sky130_fd_pr__nfet_01v8 w=50 nf=10 l=0.15 ad=7.25 as=8.7 pd=2.9 ps=13.48 m=1
 
-* Gate limit, four 10 um units from the gate to the bus
+* Gate limit, four 15 um units from the gate to the bus
 * Powered in TX, the feed's C_k holds VDD when a zap begins and the zap adds
 * to it (V_GS 4.4 V at ff_hot). The units hold the gate within about 3.5 V of
 * the bus, which the detector's bus paths pull to VSS in a zap; unpowered they
-* take 0.35 V off the gate at ff_hot and none at ss_cold. Gate and bus
+* take about 0.4 V off the gate at ff_hot and none at ss_cold. Gate and bus
 * sit at the same level when powered, so the units idle in either mode. They
 * share one p-well on the bus, in this deep n-well, which stays still at RF.
-xl1 F F l1 G sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=10.6 ps=10.6
-xl2 l1 l1 l2 G sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=10.6 ps=10.6
-xl3 l2 l2 l3 G sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=10.6 ps=10.6
-xl4 l3 l3 G G sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=10.6 ps=10.6
+xl1 F F l1 G sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=15.6 ps=15.6
+xl2 l1 l1 l2 G sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=15.6 ps=15.6
+xl3 l2 l2 l3 G sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=15.6 ps=15.6
+xl4 l3 l3 G G sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=15.6 ps=15.6
 xpwl G dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=80 perim=40
 
 * deep n-well, floating at RF
