@@ -71,10 +71,12 @@ spiral gave 2.7 to 3.1 dB of TX loss at 0.9 GHz). `doc/design_notes.rst` reads t
 by device and records each attempt.
 
 A zap on ANT while the switch is powered in TX mode reaches the power amplifier: the TX pin
-follows ANT through the on TX series arm and peaks at 4.5 V at tt and 5.0 V at ff_hot (4.2 to
-5.0 V over the corners) for the pulse's 100 ns, with TX on 50 ohm (zaptx bench, schematic,
-`signoff sim`, commit f6e63e0). Size the amplifier's output protection for it. In that zap the
-largest terminal pair inside the switch is 3.55 V at tt and 3.89 V at ff_hot, against 3.6 V.
+follows ANT through the on TX series arm and peaks at 4.5 V at tt and 5.1 V at ff_hot (4.2 to
+5.1 V over the corners) for the pulse's 100 ns, with TX on 50 ohm (zaptx bench, schematic,
+`signoff sim`, commit 36e8bc3). Size the amplifier's output protection for it. In that zap the
+largest terminal pair inside the switch is 3.55 V at tt and 3.89 V at ff_hot, against 3.6 V. In
+RX mode (`make zaprx`, TX on 50 ohm) the TX pin stays under 0.1 V and the largest pair is 3.8 to
+4.5 V.
 
 The nf bench prints two figures at 1.8 GHz in RX mode. `rx_nf_1g8_db`, the row's figure, is
 ngspice's .noise figure with both ports referred to 290 K. `rx_nf_passive_1g8_db` is the figure
@@ -112,7 +114,8 @@ Test it (the build, the measurement tests, then `signoff run` on each configurat
 
     bash .ci/run
 
-While you design, run one bench at one corner with `make sim BENCH=sp CORNER=tt`. `make layout`
+While you design, run one bench at one corner with `make sim BENCH=sp CORNER=tt`; `make zaprx
+CORNER=tt` runs the zap powered in RX mode. `make layout`
 draws the RX core into build/layout/ and extracts it (see `doc/layout.rst`); `signoff sim
 doc/extracted.toml sp --corner tt` runs a bench on the whole switch with that extracted core,
 and `make metal` prints the wiring drop of its zap path. `make bound` prints the zap bound
