@@ -208,7 +208,9 @@ shunt gate each changed the figure by under 0.2 dB. With 500 kohm gate resistors
 zap's largest pair at ff_hot rises from 4.04 to 4.87 V, the TX series top device's drain to
 gate. The arm later widened from 0.5 to 0.7 mm with 360 kohm gate resistors, the same R_G C_g;
 ``signoff sim doc/crossings.toml mode --corner ff_hot_high_passives`` on 2026-12-21 then gave
-1.30 dB. The other benches were not run again at the crossings.
+1.30 dB. The TX shunt's gate resistors then rose from 100 to 500 kohm, the feeds' MIMs were
+stacked and the 9.9 nH spiral took the 5.8 nH one's place (commit fba463b); the same run gave
+1.43 dB (RX 1.43 dB, TX 1.09 dB). The other benches were not run again at the crossings.
 
 What broke
 ----------
