@@ -389,3 +389,98 @@ Review of the revised plan
      - blocks hold_tau
      - H drives only the zap-only paths' gates, and no p-well sits on H.
      - esd bench at every corner (hold_tau, hold_rise_v)
+
+Third round: the switch as built, schematic and drawn core
+-----------------------------------------------------------
+
+The third round read the frequency-fed switch and its first drawn RX core device by device, with
+runs of the project's own benches. It found that two rows read integration error, that the drawn
+core adds far more capacitance than its schematic, and that no bench saw the junctions that
+silicon would turn on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - W1
+     - det at 20 dBm and 1.8 GHz, tt: the top RX series gate's mean settles 73 mV above its bus,
+       held by about 1 uA out of a gate that has no gate current in the kit's model. The error
+       shrinks as reltol tightens.
+     - voids det_margin and det_margin_mc
+     - det and p1db run at ``reltol=1e-6 trtol=7000``: Newton works a hundred times tighter
+       than at 1e-4 while the time points stay those of 1e-4. A decade tighter (1e-7) and half
+       the step move the gate's mean by under 2.5 mV. The criterion and its nodes are unchanged.
+     - det at tt at reltol 1e-3 to 1e-7 (design notes); det rows at every corner and sample
+   * - W2
+     - The drawn core adds 1.75 pF at ANT in RX mode and 0.83 pF in TX mode, and its zap path
+       has 1.46 ohm of wiring.
+     - blocks the function rows, ant_rl and esd_ant on the drawn core
+     - Redrawn as one column of rows that share their buses, vias in clusters: 1.48 pF (1.65 pF
+       with the stacked feed MIMs) and 1.14 ohm, most of it the fingers' contacts. The target
+       of 0.3 pF and 0.3 ohm is not met, so the rows stay on the schematic.
+     - ``make capacitance``; ``make metal``; pending: rx_core_extracted_rows
+   * - W3
+     - Schematic, tt: the feed MIMs' plates, the off RX shunt, a large shared deep n-well and
+       the TX series arm make up 2.16 pF at ANT in RX mode, outside the spiral's window.
+     - blocks ant_rl
+     - Every feed MIM is stacked (cap_mim_m3_2 over cap_mim_m3_1), which halves its plate.
+     - sp at every corner; ``tools/bound.py`` window
+   * - W4
+     - The spiral that serves 1.8 GHz leaves 2.7 to 3.0 dB of TX loss at 0.9 GHz, and no row
+       reads it.
+     - a 900 MHz user loses half the PA's power
+     - The 9.9 nH spiral brings it to 1.3 to 1.5 dB. The README prints both bands' losses.
+     - sp at every corner (``tx_il_0g9_db``, ``rx_il_0g9_db``)
+   * - W5
+     - Zap while powered in TX mode, ff_hot: the shunt feed's C_k holds VDD, and the RX shunt's
+       V_GS reaches 4.2 to 4.4 V; the TX pin follows ANT.
+     - blocks the pair limit in a case every phone meets
+     - Four diode-connected units limit the shunt gate to its bus, and the bus path to VSS is
+       100 um. The powered zap also found the deep n-well bias and the TX shunt's top gate
+       over 3.6 V; a limit to VDD and 500 kohm TX shunt gate resistors hold them.
+     - zaptx bench at every corner (project row esd_tx_pair); ``make zaprx``
+   * - W6
+     - TX at 20 dBm, 1.8 GHz: the top RX series device's p-well sits on node 2, so its drain
+       junction on ANT is 0.62 V forward on each negative crest.
+     - breaks the rule that no junction conducts at full TX swing
+     - Its p-well returns to its own source through 20 kohm; a tie gated by device 2's gate
+       holds it on node 2 in RX mode and in a zap, so the impact-ionisation current never
+       crosses the body resistor.
+     - p1db and det junction rows (project rows p1db_junctions, det_junctions)
+   * - W7
+     - TX at 20 dBm: the threshold string's top unit has its drain on ANT and its p-well on a
+       tap that stays still at RF, 0.74 V forward on negative crests.
+     - the same rule
+     - The string takes ANT through 20 kohm into 0.5 pF, and its p-wells are held on H at RF.
+     - p1db and det junction rows
+   * - W8
+     - The zap's well check read only the well diodes, not the nfets' source and drain
+       junctions, which also carry no forward current in the model.
+     - hid W6 and W7
+     - measure/junctions.py lists every junction of every device in the netlist that ran and
+       reads its forward bias from node voltages.
+     - esd (esd_wells), p1db and det post scripts; tests/test_junctions.py
+   * - W9
+     - sp, arms and share took the kit's well diode cards, which leave a spurious 2^-13 S across
+       each junction in AC.
+     - moves every AC row by up to 0.3 dB
+     - Every AC bench includes the wells' settings.
+     - sp at every corner before and after (design notes)
+   * - W10
+     - The 5.8 nH spiral lies far below the window; the 9.9 nH one with halved plates reaches
+       8.3 to 10.6 dB of return loss.
+     - ant_rl
+     - The 9.9 nH spiral through 2 x 100 pF and stacked feed MIMs: 7.9 to 9.9 dB.
+     - sp at every corner, both modes and bands
+   * - W11
+     - Wider lower RX series devices buy about 0.7 V of ANT at ff_hot; a run by plain ngspice,
+       without the kit's settings, reads 0.44 V low.
+     - esd_ant's levers misread; runs outside ``signoff`` not comparable
+     - The width trade is recorded in the design notes and not taken, since each step costs
+       return loss. Every design run goes through ``signoff sim``.
+     - esd at ff_hot per candidate (design notes)
