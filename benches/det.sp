@@ -3,25 +3,30 @@ riesel-guard detector threshold
 .include $ROOT/benches/wells.inc
 .include $ROOT/benches/wells_string.inc
 
+* Converged tolerance for the means behind the gate resistors (design notes, "Converged
+* transients")
+.options reltol=1e-4 method=gear
+
 * TX tone: staircase envelope times a sine; node frequency holds the tone in GHz
-* Steps at 8, 10, 12, 14, 16, 18, 20 and 22 dBm available (open-circuit peaks), 1.5 us long at
-* 0.9 GHz and 1.2 us at 1.8 GHz. A step moves the RX gates with the feeds' 0.5 us, and near the
-* threshold the first cut's gates kept creeping up with 1 to 2 us, as slow as H; three of those
-* would cost 6 us a step. So the post script takes each node's mean over three
-* 0.25 us windows at the end of a step and extrapolates a node still moving geometrically to
-* its final value; where a bracketing step is neither flat nor converging, it takes the ANT
-* peak of the step below as the threshold (a low end) and says so.
+* Each tone starts at 20 dBm, the margin's level, and climbs in five steps of 1.2 us to an ANT
+* peak of about 6.3 V, above the specification's 6 V, so that the string's threshold is crossed
+* at every corner: 20, 24, 26, 27.5 and 28.7 dBm available (open-circuit peaks) at 0.9 GHz,
+* 20, 23, 25, 26 and 27 dBm at 1.8 GHz. A step moves the RX gates with the feeds' 0.5 us; the
+* post script takes each node's mean over three 0.25 us windows at the end of a step and
+* extrapolates a node still moving geometrically to its final value; where a bracketing step
+* is neither flat nor converging, it takes the ANT peak of the step below as the threshold (a
+* low end) and says so.
 * A node that already rose 20 mV at or next to the lowest step makes the threshold a ceiling:
 * that step's ANT peak, or a lower crossing of another node. If a transient stops early, the post
 * script keeps the steps already completed.
 vdd vdd 0 {vdd}
 vfrequency frequency 0 0.9
-venvelope1 envelope1 0 pwl(0 1.58866 1500n 1.58866 1501n 2.00000 3000n 2.00000
-+ 3001n 2.51785 4500n 2.51785 4501n 3.16979 6000n 3.16979 6001n 3.99052 7500n 3.99052
-+ 7501n 5.02377 9000n 5.02377 9001n 6.32456 10500n 6.32456 10501n 7.96214 12000n 7.96214)
-venvelope2 envelope2 0 pwl(0 1.58866 1200n 1.58866 1201n 2.00000 2400n 2.00000
-+ 2401n 2.51785 3600n 2.51785 3601n 3.16979 4800n 3.16979 4801n 3.99052 6000n 3.99052
-+ 6001n 5.02377 7200n 5.02377 7201n 6.32456 8400n 6.32456 8401n 7.96214 9600n 7.96214)
+venvelope1 envelope1 0 pwl(0 6.32456 1200n 6.32456 1201n 10.02374 2400n 10.02374
++ 2401n 12.61915 3600n 12.61915 3601n 14.99788 4800n 14.99788
++ 4801n 17.21988 6000n 17.21988)
+venvelope2 envelope2 0 pwl(0 6.32456 1200n 6.32456 1201n 8.93367 2400n 8.93367
++ 2401n 11.24683 3600n 11.24683 3601n 12.61915 4800n 12.61915
++ 4801n 14.15892 6000n 14.15892)
 benvelope envelope 0 v = v(frequency) < 1.35 ? v(envelope1) : v(envelope2)
 bsource tone 0 v = v(envelope) * sin(2 * 3.141592653589793e9 * v(frequency) * time)
 
@@ -76,12 +81,20 @@ alter istring dc = 0
 destroy all
 
 * Step the tone at 0.9 GHz, then at 1.8 GHz
-save v(ant) v(envelope) v(xdut.grx_series) v(xdut.xcore.f1) v(xdut.xcore.f2) v(xdut.xcore.f3) v(xdut.xcore.f4) v(xdut.xcore.f5) v(xdut.xcore.fh) v(xdut.xcore.hold)
-tran 30p 12u 0 30p
-write det_0g9.raw v(ant) v(envelope) v(xdut.grx_series) v(xdut.xcore.f1) v(xdut.xcore.f2) v(xdut.xcore.f3) v(xdut.xcore.f4) v(xdut.xcore.f5) v(xdut.xcore.fh) v(xdut.xcore.hold)
+echo "det: reltol $reltol"
+save v(ant) v(envelope) v(xdut.grx_series) v(xdut.xcore.f1) v(xdut.xcore.f2) v(xdut.xcore.f3) v(xdut.xcore.f4) v(xdut.xcore.f5) v(xdut.xcore.fh) v(xdut.xcore.hold) @r.xdut.xcore.xrxseries.xrg1.rbody[i]
+tran 30p 6u 0 30p
+write det_0g9.raw v(ant) v(envelope) v(xdut.grx_series) v(xdut.xcore.f1) v(xdut.xcore.f2) v(xdut.xcore.f3) v(xdut.xcore.f4) v(xdut.xcore.f5) v(xdut.xcore.fh) v(xdut.xcore.hold) @r.xdut.xcore.xrxseries.xrg1.rbody[i]
 destroy all
 alter vfrequency dc = 1.8
-tran 30p 9.6u 0 30p
-write det_1g8.raw v(ant) v(envelope) v(xdut.grx_series) v(xdut.xcore.f1) v(xdut.xcore.f2) v(xdut.xcore.f3) v(xdut.xcore.f4) v(xdut.xcore.f5) v(xdut.xcore.fh) v(xdut.xcore.hold)
+tran 30p 6u 0 30p
+write det_1g8.raw v(ant) v(envelope) v(xdut.grx_series) v(xdut.xcore.f1) v(xdut.xcore.f2) v(xdut.xcore.f3) v(xdut.xcore.f4) v(xdut.xcore.f5) v(xdut.xcore.fh) v(xdut.xcore.hold) @r.xdut.xcore.xrxseries.xrg1.rbody[i]
+destroy all
+delete all
+
+* Repeat the 1.8 GHz step at 20 dBm, every node over its last 300 ns
+save all
+tran 30p 1.2u 0.9u 30p
+write det_junctions.raw
 .endc
 .end

@@ -8,17 +8,32 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np  # noqa: E402
 
-from measure import raw, rf  # noqa: E402
+from measure import junctions, netlist, raw, rf  # noqa: E402
 
 # The specification's criterion: a 20 mV rise of the settled mean
 RISE = 0.02
 
-# The staircases of benches/det.sp: available power of each step, step length
-LEVELS_DBM = [8, 10, 12, 14, 16, 18, 20, 22]
+# The staircases of benches/det.sp: available power of each step at each tone, step length.
+# Each tone starts at 20 dBm, the margin's level, and climbs to an ANT peak of about 6.3 V,
+# above the specification's 6 V, so that a threshold under 6 V is crossed at every corner.
+MARGIN_DBM = 20
 RUNS = {
-    "0g9": {"frequency": 0.9e9, "file": "det_0g9.raw", "step": 1.5e-6},
-    "1g8": {"frequency": 1.8e9, "file": "det_1g8.raw", "step": 1.2e-6},
+    "0g9": {"frequency": 0.9e9, "file": "det_0g9.raw", "step": 1.2e-6,
+            "levels": [20, 24, 26, 27.5, 28.7]},
+    "1g8": {"frequency": 1.8e9, "file": "det_1g8.raw", "step": 1.2e-6,
+            "levels": [20, 23, 25, 26, 27]},
 }
+
+# Junction check: the deck's last transient holds the 1.8 GHz tone at 20 dBm for
+# JUNCTION_END and saves every node over its last JUNCTION_WINDOW
+JUNCTION_RUN = "det_junctions.raw"
+JUNCTION_END = 1.2e-6
+JUNCTION_WINDOW = 300e-9
+JUNCTION_FORWARD_MAX = 0.5
+
+# Top RX series gate and the current through its gate resistor into it
+TOP_GATE = "f1"
+TOP_GATE_CURRENT = "i(@r.xdut.xcore.xrxseries.xrg1.rbody[i])"
 
 # Settled means: three 0.25 us windows (whole periods of both tones) end each step. A node
 # whose last two windows agree within FLAT has settled; one still moving is extrapolated as
@@ -207,22 +222,40 @@ def string_drop(path, current):
     return top - hold
 
 
+def top_gate(run, frequency, levels, step):
+    """The top gate's mean and its resistor's mean current into it at the margin's step."""
+    end = (levels.index(MARGIN_DBM) + 1) * step
+    vector = NODES[TOP_GATE]
+    return (rf.mean(run.scale, run[vector], end - WINDOW, end),
+            rf.mean(run.scale, run[TOP_GATE_CURRENT], end - WINDOW, end))
+
+
+def junction_check(folder):
+    """Every junction's largest forward bias over the window, largest first."""
+    found = junctions.listed(netlist.simulated_netlists(folder / "run.sp"))
+    run = raw.read(folder / JUNCTION_RUN)
+    return junctions.forward(run, found, JUNCTION_END - JUNCTION_WINDOW, JUNCTION_END)
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         # Measure each frequency's staircase
-        thresholds, peaks = {}, {}
+        thresholds, peaks, gates = {}, {}, {}
         for key, setting in RUNS.items():
+            levels = setting["levels"]
             run = raw.read(folder / setting["file"])
-            steps = measure_steps(run, setting["frequency"], LEVELS_DBM, setting["step"])
-            if len(steps) <= LEVELS_DBM.index(20):
-                raise MeasureError(f"the {key} transient stopped before the 20 dBm step ended")
+            steps = measure_steps(run, setting["frequency"], levels, setting["step"])
+            if len(steps) <= levels.index(MARGIN_DBM):
+                raise MeasureError(f"the {key} transient stopped before the "
+                                   f"{MARGIN_DBM} dBm step ended")
             for step in steps:
                 rise = max(step["rises"].values())
-                log(f"{key}: {step['dbm']:3d} dBm, ANT peak {step['peak']:.3f} V, "
+                log(f"{key}: {step['dbm']:4g} dBm, ANT peak {step['peak']:.3f} V, "
                     f"largest rise {rise * 1e3:7.2f} mV")
-            thresholds[key] = threshold(steps, len(steps) == len(LEVELS_DBM))
-            peaks[key] = steps[LEVELS_DBM.index(20)]["peak"]
+            thresholds[key] = threshold(steps, len(steps) == len(levels))
+            peaks[key] = steps[levels.index(MARGIN_DBM)]["peak"]
+            gates[key] = top_gate(run, setting["frequency"], levels, setting["step"])
 
         # Measure the string at both currents
         drops = {key: string_drop(folder / name, current)
@@ -234,7 +267,8 @@ def main():
     # Take the lower threshold and the higher 20 dBm peak
     for key, (value, bound) in thresholds.items():
         if bound == ABOVE:
-            log(f"{key}: no 20 mV rise up to {LEVELS_DBM[-1]} dBm, ANT peak {value:.3f} V")
+            log(f"{key}: no 20 mV rise up to {RUNS[key]['levels'][-1]:g} dBm, "
+                f"ANT peak {value:.3f} V")
         elif bound == BELOW:
             log(f"{key}: 20 mV rise at or next to the lowest step, ANT peak {value:.3f} V")
         else:
@@ -257,6 +291,26 @@ def main():
     log(f"margin taken against the {name} peak at 20 dBm")
     for key, drop in drops.items():
         print(f"string_drop_{key}_v = {drop:.4f}")
+
+    # Report the top gate's mean and the current its resistor carries into it at 20 dBm
+    for key, (mean, current) in gates.items():
+        print(f"top_gate_mean_20dbm_{key}_mv = {1e3 * mean:.3f}")
+        print(f"top_gate_current_20dbm_{key}_ua = {1e6 * current:.4f}")
+
+    # Check every junction at 20 dBm, 1.8 GHz
+    try:
+        rows = junction_check(folder)
+    except (raw.RawError, netlist.NetlistError, KeyError) as error:
+        log(f"junction_forward_max_v not measured: {error}")
+        return
+    log(f"{len(rows)} junctions checked over the last {JUNCTION_WINDOW * 1e9:.0f} ns "
+        f"of a 1.8 GHz tone held at 20 dBm")
+    print(f"junction_forward_max_v = {rows[0][0]:.4f}")
+    for rank, row in enumerate(rows[:3], 1):
+        log(f"junction {rank}: {junctions.describe(row)}")
+    for row in rows:
+        if row[0] > JUNCTION_FORWARD_MAX:
+            log(f"forward-biased past {JUNCTION_FORWARD_MAX} V: {junctions.describe(row)}")
 
 
 if __name__ == "__main__":

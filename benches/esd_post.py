@@ -1,7 +1,6 @@
 """Zap figures of the esd bench."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import raw  # noqa: E402
+from measure import junctions, netlist, raw  # noqa: E402
 
 START = 10e-9
 EDGE = 10e-9
@@ -22,77 +21,18 @@ SETTLE = 50e-9
 # Norton pulser of the deck: 1.32 A in parallel with 50 ohm
 PULSER_A = 1.32
 PULSER_OHM = 50.0
-TOP = "riesel_guard"
 MOS = {"sky130_fd_pr__nfet_01v8": 4, "sky130_fd_pr__pfet_01v8": 4}
 DIODES = {"sky130_fd_pr__model__parasitic__diode_pw2dn": 2,
           "sky130_fd_pr__model__parasitic__diode_ps2dn": 2}
 # Resistor ends and body; MIM top and bottom plates
 PASSIVES = {"sky130_fd_pr__res_high_po": 3, "sky130_fd_pr__cap_mim_m3_1": 2}
-# A well junction forward-biased past this conducts in silicon; the esd_wells row holds it
-WELL_FORWARD_MAX = 0.5
+# A junction forward-biased past this conducts in silicon; the esd_wells row holds it
+JUNCTION_FORWARD_MAX = 0.5
 DEVICES = ["series1", "series2", "series3", "series4", "series5", "shunt"]
 
 
-def read_subcircuits(paths):
-    """Collect each subcircuit's ports and instance lines."""
-    subcircuits = {}
-    for path in paths:
-        lines = []
-        for line in Path(path).read_text().splitlines():
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            else:
-                lines.append(line)
-        name = None
-        for line in lines:
-            words = line.split()
-            if not words or words[0].startswith("*"):
-                continue
-            head = words[0].lower()
-            if head == ".subckt":
-                name = words[1].lower()
-                subcircuits[name] = {"ports": [w.lower() for w in words[2:] if "=" not in w],
-                                     "instances": []}
-            elif head.startswith(".ends"):
-                name = None
-            elif name and head.startswith("x"):
-                nodes = [w.lower() for w in words[1:] if "=" not in w]
-                subcircuits[name]["instances"].append((head, nodes[:-1], nodes[-1]))
-    return subcircuits
-
-
-def flatten(subcircuits, cell, prefix, mapping, found):
-    """List every transistor, well diode, resistor and MIM with its top-level node names."""
-    for instance, nodes, model in subcircuits[cell]["instances"]:
-        def net(node):
-            if node in ("0", "gnd"):
-                return "0"
-            return mapping.get(node, f"{prefix}.{node}")
-        if model in MOS or model in DIODES or model in PASSIVES:
-            found.append((f"{prefix}.{instance}", model, [net(n) for n in nodes]))
-        elif model in subcircuits:
-            inner = dict(zip(subcircuits[model]["ports"], [net(n) for n in nodes]))
-            flatten(subcircuits, model, f"{prefix}.{instance}", inner, found)
-        elif not model.startswith("sky130_fd_pr__"):
-            raise SystemExit(f"esd: no subcircuit {model} for {prefix}.{instance}")
-
-
-def simulated_netlists(deck):
-    """The deck that ran and every project file it includes, kit files left out."""
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")).resolve()
-    found, pending = [], [Path(deck)]
-    while pending:
-        path = pending.pop(0).resolve()
-        if path in found or kit in path.parents:
-            continue
-        if not path.is_file():
-            raise raw.RawError(f"included netlist {path} is missing")
-        found.append(path)
-        for line in path.read_text().splitlines():
-            words = line.split()
-            if len(words) == 2 and words[0].lower() in (".include", ".inc"):
-                pending.append(path.parent / words[1].strip('"\''))
-    return [str(p) for p in found]
+def is_probed(model):
+    return model in MOS or model in DIODES or model in PASSIVES
 
 
 def voltage(run, node):
@@ -137,16 +77,9 @@ def largest_pairs(run, devices):
     return worst, worst_name, blocks
 
 
-def well_forward(run, devices):
-    """Largest forward bias of each well junction (anode less cathode)."""
-    found = []
-    for name, model, nodes in devices:
-        if model in DIODES:
-            anode, cathode = (voltage(run, n) for n in nodes)
-            found.append((float(np.max(anode - cathode)), name, nodes))
-    if not found:
-        raise raw.RawError("no well junctions found")
-    return sorted(found, reverse=True)
+def junction_forward(run, paths):
+    """Largest forward bias of every junction of every device over the whole run."""
+    return junctions.forward(run, junctions.listed(paths))
 
 
 def hold_rise(run, node="xdut.xcore.hold"):
@@ -190,7 +123,7 @@ def measure(label, function, *arguments):
     """Run one measurement; report a failure instead of a number."""
     try:
         return function(*arguments)
-    except (raw.RawError, KeyError, IndexError, ValueError) as error:
+    except (raw.RawError, netlist.NetlistError, KeyError, IndexError, ValueError) as error:
         print(f"esd: {label} not measured: {error}", file=sys.stderr)
         return None
 
@@ -198,19 +131,15 @@ def measure(label, function, *arguments):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     # Read the netlist that ran: the extracted RX core, or a schematic
-    netlists = sys.argv[1:] or simulated_netlists(folder / "run.sp")
+    netlists = sys.argv[1:] or netlist.simulated_netlists(folder / "run.sp")
     run = raw.read(folder / "esd.raw")
     time = run.scale
     if time[-1] < END + 5e-6 - 1e-9:
         raise raw.RawError("esd transient stopped before 5 us past the pulse")
     print(f"esd: {len(time)} points, {len(netlists)} netlists")
 
-    # Flatten the top level
-    subcircuits = read_subcircuits(netlists)
-    top = subcircuits[TOP]
-    pins = ["ant", "tx", "rx", "txen", "rxen", "vdd", "0"]
-    devices = []
-    flatten(subcircuits, TOP, "xdut", dict(zip(top["ports"], pins)), devices)
+    # Flatten the switch under the deck's own pin names
+    devices = netlist.devices_under(netlists, "xdut", is_probed)
     print(f"esd: {len(devices)} transistors, well diodes, resistors and MIMs")
 
     # Report the antenna peak
@@ -231,14 +160,15 @@ def main():
             print(f"esd: largest pair in {block}: {peak:.3f} V, {label}")
         print(f"pair_max_v = {worst:.4f}")
 
-    # Check every well junction for forward bias
-    wells = measure("well_forward_max_v", well_forward, run, devices)
+    # Check every junction for forward bias: wells, sources and drains
+    rows = measure("well_forward_max_v", junction_forward, run, netlists)
     forward = []
-    if wells is not None:
-        print(f"well_forward_max_v = {wells[0][0]:.4f}")
-        forward = [w for w in wells if w[0] > WELL_FORWARD_MAX]
-        for bias, name, nodes in wells[:3]:
-            print(f"esd: well junction {name} {nodes[0]}-{nodes[1]} forward {bias:.3f} V")
+    if rows is not None:
+        print(f"esd: {len(rows)} junctions checked")
+        print(f"well_forward_max_v = {rows[0][0]:.4f}")
+        forward = [row for row in rows if row[0] > JUNCTION_FORWARD_MAX]
+        for rank, row in enumerate(rows[:3], 1):
+            print(f"esd: junction {rank}: {junctions.describe(row)}")
 
     # Locate the RX devices
     stack = ["ant", "xdut.xcore.node1", "xdut.xcore.upper", "xdut.xcore.mid",
@@ -263,8 +193,8 @@ def main():
     # Tabulate the RX devices at the antenna peak and on the plateau
     if ant is not None:
         table(run, rx, ant)
-    for bias, name, _ in forward:
-        print(f"esd: well junction {name} forward-biased past {WELL_FORWARD_MAX} V: {bias:.3f} V")
+    for row in forward:
+        print(f"esd: forward-biased past {JUNCTION_FORWARD_MAX} V: {junctions.describe(row)}")
 
 
 def table(run, rx, ant):
@@ -285,5 +215,5 @@ def table(run, rx, ant):
 if __name__ == "__main__":
     try:
         main()
-    except (raw.RawError, KeyError) as error:
+    except (raw.RawError, netlist.NetlistError, KeyError) as error:
         raise SystemExit(f"esd: {error}")

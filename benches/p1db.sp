@@ -2,6 +2,10 @@ riesel-guard TX input compression at 0.9 GHz
 .include $ROOT/ip/riesel_guard.spice
 .include $ROOT/benches/wells.inc
 
+* Converged tolerance for the means behind the gate resistors (design notes, "Converged
+* transients")
+.options reltol=1e-4
+
 vdd vdd 0 {vdd}
 
 * Staircase: 0, 20, 22, 24 dBm available, 1.2 us a step after 100 ns
@@ -34,8 +38,18 @@ xdut ant tx rx txen rxen vdd 0 riesel_guard
 
 .control
 set num_threads=1
-save v(ant) v(tx) v(tone) v(xdut.grx_series) v(xdut.gtx_shunt) v(xdut.xcore.f1) v(xdut.xcore.f2) v(xdut.xcore.f3) v(xdut.xcore.f4) v(xdut.xcore.f5) v(xdut.xcore.fh) v(xdut.xcore.hold)
+echo "p1db: reltol $reltol"
+
+* Run the staircase
+save v(ant) v(tx) v(tone) v(xdut.grx_series) v(xdut.gtx_shunt) v(xdut.xcore.f1) v(xdut.xcore.f2) v(xdut.xcore.f3) v(xdut.xcore.f4) v(xdut.xcore.f5) v(xdut.xcore.fh) v(xdut.xcore.hold) @r.xdut.xcore.xrxseries.xrg1.rbody[i]
 tran 30p 3.7u 0 30p
-write p1db.raw v(ant) v(tx) v(tone) v(xdut.grx_series) v(xdut.gtx_shunt) v(xdut.xcore.f1) v(xdut.xcore.f2) v(xdut.xcore.f3) v(xdut.xcore.f4) v(xdut.xcore.f5) v(xdut.xcore.fh) v(xdut.xcore.hold)
+write p1db.raw v(ant) v(tx) v(tone) v(xdut.grx_series) v(xdut.gtx_shunt) v(xdut.xcore.f1) v(xdut.xcore.f2) v(xdut.xcore.f3) v(xdut.xcore.f4) v(xdut.xcore.f5) v(xdut.xcore.fh) v(xdut.xcore.hold) @r.xdut.xcore.xrxseries.xrg1.rbody[i]
+destroy all
+delete all
+
+* Repeat it to the 20 dBm step's end, every node over the last 300 ns
+save all
+tran 30p 1.3u 1.0u 30p
+write p1db_junctions.raw
 .endc
 .end

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import raw, rf  # noqa: E402
+from measure import junctions, netlist, raw, rf  # noqa: E402
 
 FREQUENCY = 0.9e9
 FIRST = 100e-9
@@ -27,9 +27,30 @@ NODES.update({gate: f"v(xdut.xcore.{gate})" for gate in GATES})
 # Earlier window for the drift at a step's end
 DRIFT_LEAD = 200e-9
 
+# Top RX series gate and the current through its gate resistor into it
+TOP_GATE = "v(xdut.xcore.f1)"
+TOP_GATE_CURRENT = "i(@r.xdut.xcore.xrxseries.xrg1.rbody[i])"
+
+# Junction check: the deck's second transient repeats the staircase to the 20 dBm step's
+# end and saves every node over its last JUNCTION_WINDOW
+JUNCTION_RUN = "p1db_junctions.raw"
+JUNCTION_WINDOW = 300e-9
+JUNCTION_FORWARD_MAX = 0.5
+
 
 def step_end(index):
     return FIRST + index * STEP
+
+
+def log(message):
+    print(f"p1db post: {message}", file=sys.stderr, flush=True)
+
+
+def junction_check(folder, stop):
+    """Every junction's largest forward bias over the window before stop, largest first."""
+    found = junctions.listed(netlist.simulated_netlists(folder / "run.sp"))
+    run = raw.read(folder / JUNCTION_RUN)
+    return junctions.forward(run, found, stop - JUNCTION_WINDOW, stop)
 
 
 def main():
@@ -50,7 +71,7 @@ def main():
         inputs.append(available)
         gains.append(rf.dbm_from_peak(abs(output)) - available)
         means.append({name: rf.mean(time, run[vector], start, stop) for name, vector in NODES.items()})
-        print(f"p1db post: {available:6.2f} dBm in, gain {gains[-1]:7.3f} dB", file=sys.stderr)
+        log(f"{available:6.2f} dBm in, gain {gains[-1]:7.3f} dB")
 
         # Compare with a window 200 ns earlier to show what is still moving
         if index > 0:
@@ -60,15 +81,13 @@ def main():
                       for name in NODES}
             node, slope = rf.worst(slopes)
             drifts.append(slope)
-            print(f"p1db post: {node} still moves {slope:.1f} mV/us at the step's end",
-                  file=sys.stderr)
+            log(f"{node} still moves {slope:.1f} mV/us at the step's end")
 
     # Interpolate the 1 dB point
     point = rf.compression_point(inputs, gains)
     if point is None:
         point = inputs[-1]
-        print("p1db post: no 1 dB compression up to the last step; its power is printed as a bound",
-              file=sys.stderr)
+        log("no 1 dB compression up to the last step; its power is printed as a bound")
     print(f"tx_ip1db_0g9_dbm = {point:.3f}")
 
     # Report the drop and the DC shifts at 20 dBm
@@ -81,8 +100,30 @@ def main():
         print(f"{gate}_shift_20dbm_mv = {1e3 * (means[at20][gate] - means[0][gate]):.3f}")
     gate, shift = rf.worst(shifts)
     print(f"gate_shift_max_20dbm_mv = {shift:.3f}")
-    print(f"p1db post: largest gate shift on {gate}", file=sys.stderr)
+    log(f"largest gate shift on {gate}")
     print(f"drift_20dbm_mv_us = {drifts[at20 - 1]:.2f}")
+
+    # Report the top gate's mean and the current its resistor carries into it
+    stop = step_end(at20)
+    start = stop - PERIODS / FREQUENCY
+    print(f"top_gate_mean_20dbm_mv = {1e3 * rf.mean(time, run[TOP_GATE], start, stop):.3f}")
+    print(f"top_gate_current_20dbm_ua = "
+          f"{1e6 * rf.mean(time, run[TOP_GATE_CURRENT], start, stop):.4f}")
+
+    # Check every junction at 20 dBm
+    try:
+        rows = junction_check(folder, stop)
+    except (raw.RawError, netlist.NetlistError, KeyError) as error:
+        log(f"junction_forward_max_v not measured: {error}")
+        return
+    log(f"{len(rows)} junctions checked over the 20 dBm step's last "
+        f"{JUNCTION_WINDOW * 1e9:.0f} ns")
+    print(f"junction_forward_max_v = {rows[0][0]:.4f}")
+    for rank, row in enumerate(rows[:3], 1):
+        log(f"junction {rank}: {junctions.describe(row)}")
+    for row in rows:
+        if row[0] > JUNCTION_FORWARD_MAX:
+            log(f"forward-biased past {JUNCTION_FORWARD_MAX} V: {junctions.describe(row)}")
 
 
 if __name__ == "__main__":

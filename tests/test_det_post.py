@@ -3,6 +3,7 @@
 import importlib.util
 import math
 import subprocess
+import re
 import sys
 from pathlib import Path
 
@@ -17,6 +18,7 @@ det_post = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(det_post)
 
 QUIESCENT = 0.004
+GATE_CURRENT = -0.1e-6
 
 
 def write_raw(path, vectors, points=None):
@@ -40,7 +42,7 @@ def staircase(setting, peaks, rises, lag=0.0, ramp=0.0, settling=0.2e-6):
     adds a rise that grows linearly through each step, in V/s.
     """
     frequency, step = setting["frequency"], setting["step"]
-    levels = det_post.LEVELS_DBM
+    levels = setting["levels"]
     points_per_step = int(round(step * frequency * 16))
     time = np.arange(len(levels) * points_per_step + 1) / (16 * frequency)
     index = np.minimum((time / step * (1 - 1e-12)).astype(int), len(levels) - 1)
@@ -54,6 +56,7 @@ def staircase(setting, peaks, rises, lag=0.0, ramp=0.0, settling=0.2e-6):
     for gate in ("f1", "f2", "f3", "f4", "f5"):
         vectors[f"v(xdut.xcore.{gate})"] = np.full_like(time, QUIESCENT)
     vectors["v(xdut.xcore.hold)"] = np.full_like(time, QUIESCENT)
+    vectors[det_post.TOP_GATE_CURRENT] = np.full_like(time, GATE_CURRENT)
     return vectors
 
 
@@ -65,22 +68,23 @@ def string_run(path, current, top, hold, stray=0.0):
     write_raw(path, vectors)
 
 
-PEAKS = [1.1, 1.5, 1.8, 2.2, 2.6, 2.9, 3.2, 3.4]
-RISES = [0.001, 0.002, 0.004, 0.008, 0.014, 0.018, 0.030, 0.06]
+PEAKS = [2.8, 3.9, 4.9, 5.6, 6.3]
+RISES = [0.002, 0.008, 0.018, 0.030, 0.06]
+# 20 mV lies a sixth of the way from 18 to 30 mV
+CROSSING = 4.9 + (0.02 - 0.018) / 0.012 * 0.7
 
 
 def test_staircase_crossing_is_interpolated():
     print("checking the crossing of a known staircase")
     setting = det_post.RUNS["0g9"]
     vectors = staircase(setting, PEAKS, RISES)
-    steps = det_post.measure_steps(_plot(vectors), setting["frequency"], det_post.LEVELS_DBM,
+    steps = det_post.measure_steps(_plot(vectors), setting["frequency"], setting["levels"],
                                    setting["step"])
     assert [step["peak"] for step in steps] == pytest.approx(PEAKS, rel=1e-3)
     assert [step["rises"]["bus"] for step in steps] == pytest.approx(RISES, abs=1e-9)
     value, bound = det_post.threshold(steps)
-    # 20 mV lies a sixth of the way from 18 to 30 mV
     assert bound is None
-    assert value == pytest.approx(2.9 + (0.02 - 0.018) / 0.012 * 0.3, rel=1e-3)
+    assert value == pytest.approx(CROSSING, rel=1e-3)
 
 
 def _plot(vectors):
@@ -92,23 +96,23 @@ def _plot(vectors):
 def test_no_crossing_gives_a_bound():
     setting = det_post.RUNS["1g8"]
     steps = det_post.measure_steps(_plot(staircase(setting, PEAKS, [0.001] * len(PEAKS))),
-                                   setting["frequency"], det_post.LEVELS_DBM, setting["step"])
-    assert det_post.threshold(steps) == (pytest.approx(3.4, rel=1e-3), det_post.ABOVE)
+                                   setting["frequency"], setting["levels"], setting["step"])
+    assert det_post.threshold(steps) == (pytest.approx(6.3, rel=1e-3), det_post.ABOVE)
 
 
 def test_crossing_at_the_lowest_step_gives_a_ceiling():
     setting = det_post.RUNS["0g9"]
     steps = det_post.measure_steps(_plot(staircase(setting, PEAKS, [0.05] * len(PEAKS))),
-                                   setting["frequency"], det_post.LEVELS_DBM, setting["step"])
-    assert det_post.threshold(steps) == (pytest.approx(1.1, rel=1e-3), det_post.BELOW)
+                                   setting["frequency"], setting["levels"], setting["step"])
+    assert det_post.threshold(steps) == (pytest.approx(2.8, rel=1e-3), det_post.BELOW)
 
 
 def test_unsettled_rise_near_the_lowest_step_gives_a_ceiling():
     setting = det_post.RUNS["0g9"]
-    rises = [0.012, 0.03] + [0.05] * 6
+    rises = [0.012, 0.03] + [0.05] * 3
     steps = det_post.measure_steps(_plot(staircase(setting, PEAKS, rises, ramp=4e3)),
-                                   setting["frequency"], det_post.LEVELS_DBM, setting["step"])
-    assert det_post.threshold(steps) == (pytest.approx(1.5, rel=1e-3), det_post.BELOW)
+                                   setting["frequency"], setting["levels"], setting["step"])
+    assert det_post.threshold(steps) == (pytest.approx(3.9, rel=1e-3), det_post.BELOW)
 
 
 def test_lagging_steps_extrapolate_to_the_settled_rise():
@@ -116,34 +120,34 @@ def test_lagging_steps_extrapolate_to_the_settled_rise():
     setting = dict(det_post.RUNS["0g9"], step=1.0e-6)
     vectors = staircase(setting, PEAKS, RISES, lag=1.0, settling=0.5e-6)
     steps = det_post.measure_steps(_plot(vectors),
-                                   setting["frequency"], det_post.LEVELS_DBM, setting["step"])
+                                   setting["frequency"], setting["levels"], setting["step"])
     # The last window still lacks 14% of each rise
-    assert steps[6]["rises"]["bus"] == pytest.approx(RISES[6], abs=2e-5)
+    assert steps[3]["rises"]["bus"] == pytest.approx(RISES[3], abs=2e-5)
     value, bound = det_post.threshold(steps)
     assert not bound
-    assert value == pytest.approx(2.9 + (0.02 - 0.018) / 0.012 * 0.3, rel=1e-3)
+    assert value == pytest.approx(CROSSING, rel=1e-3)
 
 
 def test_node_ramping_from_the_lowest_step_gives_a_ceiling():
-    # 20 mV/us adds 30 mV to every step, so the lowest already passes the rise
+    # 20 mV/us adds 24 mV to every step, so the lowest already passes the rise
     setting = det_post.RUNS["0g9"]
     steps = det_post.measure_steps(_plot(staircase(setting, PEAKS, RISES, ramp=2e4)),
-                                   setting["frequency"], det_post.LEVELS_DBM, setting["step"])
-    assert det_post.threshold(steps) == (pytest.approx(1.1, rel=1e-3), det_post.BELOW)
+                                   setting["frequency"], setting["levels"], setting["step"])
+    assert det_post.threshold(steps) == (pytest.approx(2.8, rel=1e-3), det_post.BELOW)
 
 
 def test_unsettled_gate_below_the_crossing_gives_its_low_end(capsys):
     setting = det_post.RUNS["0g9"]
     vectors = staircase(setting, PEAKS, RISES)
 
-    # Ramp f1 by 20 mV/us from the 16 dBm step on, never settling
+    # Ramp f1 by 20 mV/us from the third step on, never settling
     time = vectors["time"]
     index = np.minimum((time / setting["step"] * (1 - 1e-12)).astype(int), len(PEAKS) - 1)
     within = time - index * setting["step"]
-    vectors["v(xdut.xcore.f1)"] = QUIESCENT + np.where(index >= 4, 0.02e6 * within, 0.0)
-    steps = det_post.measure_steps(_plot(vectors), setting["frequency"], det_post.LEVELS_DBM,
+    vectors["v(xdut.xcore.f1)"] = QUIESCENT + np.where(index >= 2, 0.02e6 * within, 0.0)
+    steps = det_post.measure_steps(_plot(vectors), setting["frequency"], setting["levels"],
                                    setting["step"])
-    assert det_post.threshold(steps) == (pytest.approx(PEAKS[3], rel=1e-3), None)
+    assert det_post.threshold(steps) == (pytest.approx(PEAKS[1], rel=1e-3), None)
     assert "f1 had not settled" in capsys.readouterr().err
 
 
@@ -154,22 +158,22 @@ def manual_steps(rises_by_node, unsettled=()):
     for index, peak in enumerate(peaks):
         rises = {name: 0.0 for name in det_post.NODES}
         rises.update({name: values[index] for name, values in rises_by_node.items()})
-        steps.append({"dbm": det_post.LEVELS_DBM[index], "peak": peak, "rises": rises,
+        steps.append({"dbm": det_post.RUNS["0g9"]["levels"][index], "peak": peak, "rises": rises,
                       "settled": {name: name not in unsettled for name in det_post.NODES}})
     return steps
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_crossing_below_a_ceiling_is_taken(order):
-    # bus creeps near 20 mV at the lowest step, a ceiling at 1.5 V; f1 crosses at 1.3 V
+    # bus creeps near 20 mV at the lowest step, a ceiling at 3.9 V; f1 crosses at 3.35 V
     rises = dict(list({"bus": [0.016, 0.03, 0.05], "f1": [0.01, 0.03, 0.05]}.items())[::order])
     steps = manual_steps(rises, unsettled=("bus",))
-    assert det_post.threshold(steps) == (pytest.approx(1.3), det_post.BELOW)
+    assert det_post.threshold(steps) == (pytest.approx(3.35), det_post.BELOW)
 
     # With f1 crossing above the ceiling, the ceiling stands
     rises = dict(list({"bus": [0.016, 0.03, 0.05], "f1": [0.0, 0.01, 0.03]}.items())[::order])
     steps = manual_steps(rises, unsettled=("bus",))
-    assert det_post.threshold(steps) == (pytest.approx(1.5), det_post.BELOW)
+    assert det_post.threshold(steps) == (pytest.approx(3.9), det_post.BELOW)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -215,10 +219,10 @@ def figures(output):
 
 @pytest.fixture
 def complete(tmp_path):
-    # 0.9 GHz crosses lower (2.95 V) than 1.8 GHz (3.15 V); 1.8 GHz peaks higher at 20 dBm
+    # 0.9 GHz crosses lower (5.02 V) than 1.8 GHz (5.35 V); 1.8 GHz peaks higher at 20 dBm
     write_raw(tmp_path / "det_0g9.raw", staircase(det_post.RUNS["0g9"], PEAKS, RISES))
     peaks = [peak + 0.1 for peak in PEAKS]
-    rises = [0.0] * 5 + [0.01, 0.03, 0.1]
+    rises = [0.0] * 2 + [0.01, 0.03, 0.1]
     write_raw(tmp_path / "det_1g8.raw", staircase(det_post.RUNS["1g8"], peaks, rises))
     string_run(tmp_path / "det_string_2ua.raw", 2e-6, 6.0, 0.4)
     string_run(tmp_path / "det_string_5ma.raw", 5e-3, 9.5, 1.2)
@@ -229,11 +233,14 @@ def test_post_prints_known_figures(complete):
     result = run_post(complete)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    expected = 2.9 + (0.02 - 0.018) / 0.012 * 0.3
-    assert values["threshold_0g9_v"] == pytest.approx(expected, rel=1e-3)
-    assert values["threshold_1g8_v"] == pytest.approx(3.0 + 0.5 * 0.3, rel=1e-3)
-    assert values["threshold_v"] == pytest.approx(expected, rel=1e-3)
-    assert values["margin_v"] == pytest.approx(expected - 3.3, rel=1e-3)
+    assert values["threshold_0g9_v"] == pytest.approx(CROSSING, rel=1e-3)
+    assert values["threshold_1g8_v"] == pytest.approx(5.0 + 0.5 * 0.7, rel=1e-3)
+    assert values["threshold_v"] == pytest.approx(CROSSING, rel=1e-3)
+    assert values["margin_v"] == pytest.approx(CROSSING - 2.9, rel=1e-3)
+    assert values["ant_peak_20dbm_1g8_v"] == pytest.approx(2.9, rel=1e-3)
+    for key in det_post.RUNS:
+        assert values[f"top_gate_mean_20dbm_{key}_mv"] == pytest.approx(1e3 * QUIESCENT)
+        assert values[f"top_gate_current_20dbm_{key}_ua"] == pytest.approx(1e6 * GATE_CURRENT)
     assert values["string_drop_2ua_v"] == pytest.approx(5.6)
     assert values["string_drop_5ma_v"] == pytest.approx(8.3)
 
@@ -261,15 +268,15 @@ def cut(vectors, stop):
 
 def test_post_fails_on_a_transient_that_stopped_before_20_dbm(complete):
     vectors = staircase(det_post.RUNS["0g9"], PEAKS, RISES)
-    write_raw(complete / "det_0g9.raw", cut(vectors, 9.5e-6))
+    write_raw(complete / "det_0g9.raw", cut(vectors, 1.0e-6))
     result = run_post(complete)
     assert result.returncode != 0
     assert "threshold_v" not in result.stdout
 
 
 def test_post_fails_on_a_transient_that_stopped_before_crossing(complete):
-    vectors = staircase(det_post.RUNS["1g8"], PEAKS, [0.0] * 7 + [0.05])
-    write_raw(complete / "det_1g8.raw", cut(vectors, 9.0e-6))
+    vectors = staircase(det_post.RUNS["1g8"], PEAKS, [0.0] * 4 + [0.05])
+    write_raw(complete / "det_1g8.raw", cut(vectors, 5.5e-6))
     result = run_post(complete)
     assert result.returncode != 0
     assert "threshold_v" not in result.stdout
@@ -277,11 +284,11 @@ def test_post_fails_on_a_transient_that_stopped_before_crossing(complete):
 
 def test_post_keeps_the_steps_before_a_stop(complete):
     vectors = staircase(det_post.RUNS["0g9"], PEAKS, RISES)
-    write_raw(complete / "det_0g9.raw", cut(vectors, 11.0e-6))
+    write_raw(complete / "det_0g9.raw", cut(vectors, 5.0e-6))
     result = run_post(complete)
     assert result.returncode == 0, result.stderr
     assert "stopped" in result.stderr
-    assert figures(result.stdout)["threshold_v"] == pytest.approx(2.95, rel=1e-3)
+    assert figures(result.stdout)["threshold_v"] == pytest.approx(CROSSING, rel=1e-3)
 
 
 def test_post_prints_a_ceiling_and_its_failing_margin(complete):
@@ -291,8 +298,8 @@ def test_post_prints_a_ceiling_and_its_failing_margin(complete):
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert "threshold_0g9_v" not in values
-    assert values["threshold_v"] == pytest.approx(1.1, rel=1e-3)
-    assert values["margin_v"] == pytest.approx(1.1 - 3.3, rel=1e-3)
+    assert values["threshold_v"] == pytest.approx(2.8, rel=1e-3)
+    assert values["margin_v"] == pytest.approx(2.8 - 2.9, rel=1e-3)
     assert "at or below" in result.stderr
 
 
@@ -301,3 +308,86 @@ def test_post_fails_when_the_string_leaks(complete):
     result = run_post(complete)
     assert result.returncode != 0
     assert "string_drop_2ua_v" not in result.stdout
+
+
+def deck_envelopes():
+    """Each tone's PWL envelope in benches/det.sp as (time, value) pairs."""
+    text = (ROOT / "benches" / "det.sp").read_text().replace("\n+", " ")
+    found = {}
+    for name, body in re.findall(r"^v(envelope\d) \S+ 0 pwl\(([^)]*)\)", text, re.M):
+        words = body.split()
+        found[name] = [(seconds(words[i]), float(words[i + 1])) for i in range(0, len(words), 2)]
+    return found
+
+
+def seconds(text):
+    match = re.fullmatch(r"([0-9.eE+-]+)([unp]?)", text)
+    return float(match.group(1)) * {"u": 1e-6, "n": 1e-9, "p": 1e-12, "": 1.0}[match.group(2)]
+
+
+def test_deck_staircases_match_the_post_script():
+    print("checking the deck's staircases against the post script's step tables")
+    envelopes = deck_envelopes()
+    text = (ROOT / "benches" / "det.sp").read_text()
+    stops = [seconds(stop) for stop in re.findall(r"^tran \S+ (\S+) 0 ", text, re.M)]
+    for (key, setting), name in zip(det_post.RUNS.items(), ("envelope1", "envelope2")):
+        points = envelopes[name]
+        levels, step = setting["levels"], setting["step"]
+        assert len(points) == 2 * len(levels)
+        for index, dbm in enumerate(levels):
+            (start, first), (end, second) = points[2 * index], points[2 * index + 1]
+            assert first == second == pytest.approx(rf.peak_from_available(dbm), abs=1e-4)
+            assert end == pytest.approx((index + 1) * step, abs=1e-12)
+            assert start == pytest.approx(index * step + (1e-9 if index else 0), abs=1e-12)
+        assert levels[0] == det_post.MARGIN_DBM
+        assert stops[list(det_post.RUNS).index(key)] == pytest.approx(len(levels) * step)
+        print(f"{key}: {levels} dBm, {step * 1e6:.2f} us a step")
+
+    # The junction run holds the 1.8 GHz staircase's first step, 20 dBm
+    match = re.search(r"^tran \S+ (\S+) (\S+) \S+\nwrite det_junctions.raw", text, re.M)
+    stop, start = seconds(match.group(1)), seconds(match.group(2))
+    assert stop == pytest.approx(det_post.JUNCTION_END)
+    assert stop - start == pytest.approx(det_post.JUNCTION_WINDOW)
+    assert det_post.JUNCTION_END <= det_post.RUNS["1g8"]["step"]
+
+
+def junction_run(path, forward):
+    """Every node of the case deck over the junction window, one nfet p-well forward-biased."""
+    time = np.linspace(det_post.JUNCTION_END - det_post.JUNCTION_WINDOW, det_post.JUNCTION_END,
+                       3001)
+    ones = np.ones_like(time)
+    write_raw(path, {"time": time, "v(ant)": 2.0 * ones, "v(xdut.mid)": 0 * ones,
+                     "v(xdut.xcell.pw)": forward * np.sin(2 * math.pi * 1.8e9 * time),
+                     "v(xdut.dnw)": 1.8 * ones, "v(vdd)": 1.8 * ones, "v(out)": 1.8 * ones,
+                     "v(xdut.nw)": 1.8 * ones})
+
+
+def test_post_prints_the_largest_junction_forward_bias(complete):
+    (complete / "run.sp").write_text((ROOT / "tests" / "cases" / "junction_deck.sp").read_text())
+    junction_run(complete / det_post.JUNCTION_RUN, 0.61)
+    result = run_post(complete)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["junction_forward_max_v"] == pytest.approx(0.61, abs=2e-3)
+    assert "xdut.xcell.xn1 body-source" in result.stderr
+    assert "forward-biased past 0.5 V" in result.stderr
+
+
+def test_post_leaves_out_the_junction_figure_without_its_run(complete):
+    (complete / "run.sp").write_text((ROOT / "tests" / "cases" / "junction_deck.sp").read_text())
+    result = run_post(complete)
+    assert result.returncode == 0, result.stderr
+    assert "junction_forward_max_v" not in result.stdout
+    assert "not measured" in result.stderr
+    assert "margin_v" in result.stdout
+
+
+def test_post_leaves_out_the_junction_figure_on_a_missing_node(complete):
+    (complete / "run.sp").write_text((ROOT / "tests" / "cases" / "junction_deck.sp").read_text())
+    junction_run(complete / det_post.JUNCTION_RUN, 0.3)
+    run = raw.read(complete / det_post.JUNCTION_RUN)
+    vectors = {name: run.vectors[name] for name in run.names if name != "v(xdut.nw)"}
+    write_raw(complete / det_post.JUNCTION_RUN, vectors)
+    result = run_post(complete)
+    assert "junction_forward_max_v" not in result.stdout
+    assert "xdut.nw" in result.stderr

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import raw
+from measure import netlist, raw
 
 spec = importlib.util.spec_from_file_location(
     "esd_post", Path(__file__).resolve().parents[1] / "benches" / "esd_post.py")
@@ -14,6 +14,7 @@ esd = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(esd)
 
 TIME = np.linspace(0, 5.3e-6, 53001)
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def run_of(vectors):
@@ -98,42 +99,29 @@ def test_mim_plates_are_a_pair():
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_well_forward_takes_anode_less_cathode_in_both_orders(order):
-    # p-well 0.7 V above its deep n-well forward; the other reverse-biased by 2 V
-    vectors = {"v(p1)": np.full_like(TIME, 3.7), "v(n1)": np.full_like(TIME, 3.0),
-               "v(p2)": np.full_like(TIME, 1.0), "v(n2)": np.full_like(TIME, 3.0)}
-    model = "sky130_fd_pr__model__parasitic__diode_pw2dn"
-    devices = [("xdut.xone.xpw1", model, ["p1", "n1"]), ("xdut.xone.xpw2", model, ["p2", "n2"])][::order]
-    found = esd.well_forward(run_of(vectors), devices)
-    assert found[0][0] == pytest.approx(0.7, rel=1e-6)
-    assert found[0][1] == "xdut.xone.xpw1"
-    assert found[1][0] == pytest.approx(-2.0, rel=1e-6)
+def test_junction_forward_covers_sources_drains_and_wells(order):
+    # The nfet's p-well at 3 V: 0.7 V above its source and 0.2 V above its deep n-well, or
+    # the other way round; the pfet's drain and source sit on its n-well
+    ones = np.ones_like(TIME)
+    source, well = (2.3, 2.8) if order == 1 else (2.8, 2.3)
+    vectors = {"v(ant)": 5.0 * ones, "v(xdut.mid)": source * ones,
+               "v(xdut.xcell.pw)": 3.0 * ones, "v(xdut.dnw)": well * ones,
+               "v(vdd)": 0 * ones, "v(out)": 0 * ones, "v(xdut.nw)": 0 * ones}
+    rows = esd.junction_forward(run_of(vectors), [str(CASES / "junction_deck.sp")])
+    print(f"esd test: worst {rows[0]}")
+    assert [row[0] for row in rows[:2]] == pytest.approx([0.7, 0.2])
+    names = [row[1:3] for row in rows[:2]]
+    expected = [("xdut.xcell.xn1", "body-source"), ("xdut.xcell.xpw1", "pwell-deepnwell")]
+    assert names == expected[::order]
 
 
-def test_well_forward_without_wells_fails():
-    with pytest.raises(raw.RawError):
-        esd.well_forward(run_of({"v(a)": np.zeros_like(TIME)}), [])
+def test_junction_forward_without_a_switch_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("t\nr1 a 0 1k\n.end\n")
+    with pytest.raises(netlist.NetlistError):
+        esd.junction_forward(run_of({"v(a)": np.zeros_like(TIME)}), [str(deck)])
 
 
 def test_hold_rise_from_before_the_pulse_to_its_end():
     hold = np.where(TIME < esd.START, 0.1, np.where(TIME < esd.END, 1.3, 1.0))
     assert esd.hold_rise(run_of({"v(xdut.xcore.hold)": hold})) == pytest.approx(0.9, abs=1e-6)
-
-
-def test_simulated_netlists_follow_the_deck(tmp_path, monkeypatch):
-    kit = tmp_path / "kit"
-    kit.mkdir()
-    (kit / "models.spice").write_text("* kit\n")
-    monkeypatch.setenv("PDK_ROOT", str(kit))
-    (tmp_path / "core.spice").write_text(".subckt core a b\n.ends\n")
-    (tmp_path / "cells.spice").write_text('.include "core.spice"\n.subckt top a\n.ends\n')
-    (tmp_path / "run.sp").write_text(f"deck\n.include {kit}/models.spice\n.include cells.spice\n.end\n")
-    found = [Path(p).name for p in esd.simulated_netlists(tmp_path / "run.sp")]
-    print(f"esd: netlists {found}", flush=True)
-    assert found == ["run.sp", "cells.spice", "core.spice"]
-
-
-def test_simulated_netlists_fail_on_a_missing_include(tmp_path):
-    (tmp_path / "run.sp").write_text("deck\n.include nowhere.spice\n.end\n")
-    with pytest.raises(raw.RawError, match="missing"):
-        esd.simulated_netlists(tmp_path / "run.sp")

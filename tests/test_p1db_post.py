@@ -25,6 +25,8 @@ GAINS = [-1.40, -1.43, -1.70, -2.50]
 SHIFTS_MV = {"h": 1.5, "bus": -2.0, "shunt_bus": -40.0, "fh": -70.0,
              "f1": 12.0, "f2": -30.0, "f3": 5.0, "f4": 0.0, "f5": -3.0}
 RAMP_MV_US = 100.0
+GATE_CURRENT = 0.25e-6
+CASE = ROOT / "tests" / "cases" / "junction_deck.sp"
 
 
 def seconds(text):
@@ -70,6 +72,14 @@ def test_deck_runs_to_the_last_step_and_windows_fit():
     print(f"steps of {p1db_post.STEP * 1e6:.2f} us, {stop * 1e6:.2f} us in all")
 
 
+def test_junction_run_ends_with_the_20_dbm_step():
+    text = DECK.read_text()
+    match = re.search(r"^tran \S+ (\S+) (\S+) \S+\nwrite p1db_junctions.raw", text, re.M)
+    stop, start = seconds(match.group(1)), seconds(match.group(2))
+    assert stop == pytest.approx(p1db_post.step_end(p1db_post.POWERS.index(20)), abs=1e-12)
+    assert stop - start == pytest.approx(p1db_post.JUNCTION_WINDOW, abs=1e-12)
+
+
 def write_raw(path, vectors, points=None):
     names = list(vectors)
     count = len(vectors[names[0]]) if points is None else points
@@ -100,6 +110,7 @@ def staircase(gains, shifts_mv, ramp_mv_us=0.0, stop=None):
     inside = index == 1
     middle = ends[1] - p1db_post.PERIODS / frequency / 2
     vectors[p1db_post.NODES["fh"]][inside] += 1e-3 * ramp_mv_us * 1e6 * (time[inside] - middle)
+    vectors[p1db_post.TOP_GATE_CURRENT] = GATE_CURRENT + 0 * time
     return vectors
 
 
@@ -127,6 +138,45 @@ def test_known_staircase(tmp_path):
     assert printed["gate_shift_max_20dbm_mv"] == pytest.approx(30.0, abs=0.05)
     assert "largest gate shift on f2" in result.stderr
     assert printed["drift_20dbm_mv_us"] == pytest.approx(RAMP_MV_US, rel=0.01)
+    assert printed["top_gate_mean_20dbm_mv"] == pytest.approx(500 + SHIFTS_MV["f1"], abs=0.05)
+    assert printed["top_gate_current_20dbm_ua"] == pytest.approx(1e6 * GATE_CURRENT)
+    # Without a junction run the junction figure is missing, not zero
+    assert "junction_forward_max_v" not in printed
+    assert "not measured" in result.stderr
+
+
+def junction_run(path, forward, start=None):
+    """Every node of the case deck over the window, one pfet drain forward-biased."""
+    stop = p1db_post.step_end(p1db_post.POWERS.index(20))
+    start = stop - p1db_post.JUNCTION_WINDOW if start is None else start
+    time = np.linspace(start, stop, 3001)
+    ones = np.ones_like(time)
+    write_raw(path, {"time": time, "v(ant)": 2.0 * ones, "v(xdut.mid)": 0 * ones,
+                     "v(xdut.xcell.pw)": -0.5 * ones, "v(xdut.dnw)": 1.8 * ones,
+                     "v(vdd)": 1.8 * ones,
+                     "v(out)": 1.8 + forward * np.sin(2 * math.pi * p1db_post.FREQUENCY * time),
+                     "v(xdut.nw)": 1.8 * ones})
+
+
+def test_junction_figure_at_20_dbm(tmp_path):
+    print("checking the junction check over the 20 dBm step")
+    write_raw(tmp_path / "p1db.raw", staircase(GAINS, SHIFTS_MV))
+    (tmp_path / "run.sp").write_text(CASE.read_text())
+    junction_run(tmp_path / p1db_post.JUNCTION_RUN, 0.55)
+    result, printed = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert printed["junction_forward_max_v"] == pytest.approx(0.55, abs=2e-3)
+    assert "xdut.xp1 drain-body" in result.stderr
+    assert "forward-biased past 0.5 V" in result.stderr
+
+
+def test_junction_run_short_of_the_window_fails(tmp_path):
+    write_raw(tmp_path / "p1db.raw", staircase(GAINS, SHIFTS_MV))
+    (tmp_path / "run.sp").write_text(CASE.read_text())
+    junction_run(tmp_path / p1db_post.JUNCTION_RUN, 0.2, start=1.2e-6)
+    result, printed = run_post(tmp_path)
+    assert "junction_forward_max_v" not in printed
+    assert "window" in result.stderr
 
 
 def test_largest_gate_shift_in_the_other_order(tmp_path):
