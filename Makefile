@@ -17,6 +17,8 @@ wells:
 	mkdir -p build
 	$(PYTHON) benches/wells.py > build/wells.inc
 	$(PYTHON) benches/wells.py --top detector --instance xstring > build/wells_string.inc
+	$(PYTHON) benches/wells.py --top rx_core rx_core rx_core tx_series tx_series tx_shunt tx_shunt \
+		--instance xrxs xrxr xrsh xtxs xtxr xtsh xtshon > build/wells_arms.inc
 
 # RX core layout and the schematic that LVS compares, both from the core's schematic,
 # then Magic's extraction and the netlist that the switch simulates

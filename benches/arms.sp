@@ -4,6 +4,11 @@ riesel-guard switch arms one at a time
 * Every deep n-well sits on {vdd}.
 * Common-mode drive of both RF ends gives an arm's shunt capacitance to VSS.
 
+* Well diodes as the transient benches take them, for each block below
+* ngspice gives the kit's pw2dn and ps2dn cards a series resistance near
+* 1e-12 ohm, whose stamp leaves a spurious 2^-13 S across each junction in AC.
+.include $ROOT/benches/wells_arms.inc
+
 vdd vdd 0 {vdd}
 von bon 0 {vdd}
 voff boff 0 0

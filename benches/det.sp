@@ -4,14 +4,15 @@ riesel-guard detector threshold
 .include $ROOT/benches/wells_string.inc
 
 * Converged tolerance for the means behind the gate resistors (design notes, "Converged
-* transients")
-.options reltol=1e-4 method=gear
+* transients"): Newton's tolerance a hundred times tighter than the default, the time step's
+* error control as at reltol 1e-4
+.options reltol=1e-6 trtol=700
 
 * TX tone: staircase envelope times a sine; node frequency holds the tone in GHz
 * Each tone starts at 20 dBm, the margin's level, and climbs in five steps of 1.2 us to an ANT
-* peak of about 6.3 V, above the specification's 6 V, so that the string's threshold is crossed
-* at every corner: 20, 24, 26, 27.5 and 28.7 dBm available (open-circuit peaks) at 0.9 GHz,
-* 20, 23, 25, 26 and 27 dBm at 1.8 GHz. A step moves the RX gates with the feeds' 0.5 us; the
+* peak above the specification's 6 V at every corner, so that a threshold under 6 V is crossed:
+* 20, 24, 26, 28 and 30 dBm available (open-circuit peaks) at 0.9 GHz, where the switch
+* compresses (28.7 dBm gave 6.0 V at tt), and 20, 23, 25, 26.5 and 28 dBm at 1.8 GHz. A step moves the RX gates with the feeds' 0.5 us; the
 * post script takes each node's mean over three 0.25 us windows at the end of a step and
 * extrapolates a node still moving geometrically to its final value; where a bracketing step
 * is neither flat nor converging, it takes the ANT peak of the step below as the threshold (a
@@ -22,11 +23,11 @@ riesel-guard detector threshold
 vdd vdd 0 {vdd}
 vfrequency frequency 0 0.9
 venvelope1 envelope1 0 pwl(0 6.32456 1200n 6.32456 1201n 10.02374 2400n 10.02374
-+ 2401n 12.61915 3600n 12.61915 3601n 14.99788 4800n 14.99788
-+ 4801n 17.21988 6000n 17.21988)
++ 2401n 12.61915 3600n 12.61915 3601n 15.88656 4800n 15.88656
++ 4801n 20.00000 6000n 20.00000)
 venvelope2 envelope2 0 pwl(0 6.32456 1200n 6.32456 1201n 8.93367 2400n 8.93367
-+ 2401n 11.24683 3600n 11.24683 3601n 12.61915 4800n 12.61915
-+ 4801n 14.15892 6000n 14.15892)
++ 2401n 11.24683 3600n 11.24683 3601n 13.36688 4800n 13.36688
++ 4801n 15.88656 6000n 15.88656)
 benvelope envelope 0 v = v(frequency) < 1.35 ? v(envelope1) : v(envelope2)
 bsource tone 0 v = v(envelope) * sin(2 * 3.141592653589793e9 * v(frequency) * time)
 

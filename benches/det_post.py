@@ -14,14 +14,14 @@ from measure import junctions, netlist, raw, rf  # noqa: E402
 RISE = 0.02
 
 # The staircases of benches/det.sp: available power of each step at each tone, step length.
-# Each tone starts at 20 dBm, the margin's level, and climbs to an ANT peak of about 6.3 V,
-# above the specification's 6 V, so that a threshold under 6 V is crossed at every corner.
+# Each tone starts at 20 dBm, the margin's level, and climbs to an ANT peak above the
+# specification's 6 V, so that a threshold under 6 V is crossed at every corner.
 MARGIN_DBM = 20
 RUNS = {
     "0g9": {"frequency": 0.9e9, "file": "det_0g9.raw", "step": 1.2e-6,
-            "levels": [20, 24, 26, 27.5, 28.7]},
+            "levels": [20, 24, 26, 28, 30]},
     "1g8": {"frequency": 1.8e9, "file": "det_1g8.raw", "step": 1.2e-6,
-            "levels": [20, 23, 25, 26, 27]},
+            "levels": [20, 23, 25, 26.5, 28]},
 }
 
 # Junction check: the deck's last transient holds the 1.8 GHz tone at 20 dBm for
@@ -61,6 +61,10 @@ ENVELOPE = "v(envelope)"
 # String drop runs: current forced into the spare string's top
 STRING = {"2ua": ("det_string_2ua.raw", 2e-6), "5ma": ("det_string_5ma.raw", 5e-3)}
 STRAY = 0.05
+
+# The specification's highest threshold, as ANT peak: a staircase that never crossed must have
+# passed it, or it bounds nothing that the threshold row can judge
+SPEC_THRESHOLD_MAX = 6.0
 
 # Kinds of bound a threshold can be
 ABOVE = "above"
@@ -278,7 +282,11 @@ def main():
         log(f"threshold_v is a bound: the threshold lies above {value:.3f} V at {key}")
     elif bound == BELOW:
         log(f"threshold_v is a bound: the threshold lies at or below {value:.3f} V")
-    print(f"threshold_v = {value:.4f}")
+    if bound == ABOVE and value < SPEC_THRESHOLD_MAX:
+        log(f"threshold_v not measured: the staircase stopped at {value:.3f} V of ANT peak, "
+            f"under {SPEC_THRESHOLD_MAX} V, without a 20 mV rise")
+    else:
+        print(f"threshold_v = {value:.4f}")
     for name, peak in peaks.items():
         print(f"ant_peak_20dbm_{name}_v = {peak:.4f}")
     name, peak = rf.worst(peaks)

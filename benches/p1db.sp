@@ -3,8 +3,9 @@ riesel-guard TX input compression at 0.9 GHz
 .include $ROOT/benches/wells.inc
 
 * Converged tolerance for the means behind the gate resistors (design notes, "Converged
-* transients")
-.options reltol=1e-4
+* transients"): Newton's tolerance a hundred times tighter than the default, the time step's
+* error control as at reltol 1e-4
+.options reltol=1e-6 trtol=700
 
 vdd vdd 0 {vdd}
 

@@ -1,6 +1,12 @@
 riesel-guard S-parameters in TX and RX modes
 .include $ROOT/ip/riesel_guard.spice
 
+* Well diodes as the transient benches take them
+* ngspice gives the kit's pw2dn and ps2dn cards a series resistance near
+* 1e-12 ohm, whose stamp leaves a spurious 2^-13 S across each junction in AC.
+* wells.inc sets it to zero, as in the nf bench.
+.include $ROOT/benches/wells.inc
+
 * Supply and select pins
 vdd vdd 0 {vdd}
 vtxen txens 0 {vdd}

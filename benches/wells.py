@@ -113,12 +113,17 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--ip", default=str(ROOT / "ip"))
     parser.add_argument("--kit", default=str(KIT_DIODES))
-    parser.add_argument("--top", default="riesel_guard")
-    parser.add_argument("--instance", default="xdut")
+    parser.add_argument("--top", nargs="+", default=["riesel_guard"],
+                        help="the subcircuit of each instance")
+    parser.add_argument("--instance", nargs="+", default=["xdut"])
     arguments = parser.parse_args()
+    if len(arguments.top) != len(arguments.instance):
+        sys.exit("wells: give one --top for each --instance")
 
     # Find the well diodes and the kit's cards
-    models = list(well_models(read_subcircuits(arguments.ip), arguments.top, arguments.instance))
+    subcircuits = read_subcircuits(arguments.ip)
+    models = [model for top, instance in zip(arguments.top, arguments.instance)
+              for model in well_models(subcircuits, top, instance)]
     if not models:
         sys.exit("wells: no kit well diodes found")
     try:

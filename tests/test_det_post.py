@@ -391,3 +391,22 @@ def test_post_leaves_out_the_junction_figure_on_a_missing_node(complete):
     result = run_post(complete)
     assert "junction_forward_max_v" not in result.stdout
     assert "xdut.nw" in result.stderr
+
+
+def test_post_leaves_out_a_threshold_bound_under_six_volts(complete):
+    # Neither tone crosses; the 0.9 GHz staircase stops at 5.8 V, under the specification's 6 V
+    quiet = [0.0] * len(PEAKS)
+    write_raw(complete / "det_0g9.raw",
+              staircase(det_post.RUNS["0g9"], PEAKS[:-1] + [5.8], quiet))
+    write_raw(complete / "det_1g8.raw", staircase(det_post.RUNS["1g8"], PEAKS, quiet))
+    result = run_post(complete)
+    values = figures(result.stdout)
+    assert "threshold_v" not in values
+    assert "under 6.0 V" in result.stderr
+    # The margin stays a lower bound, from the lower staircase's top
+    assert values["margin_v"] == pytest.approx(5.8 - 2.8, rel=1e-3)
+
+    # A staircase that reached 6.3 V bounds the threshold from above 6 V
+    write_raw(complete / "det_0g9.raw", staircase(det_post.RUNS["0g9"], PEAKS, quiet))
+    values = figures(run_post(complete).stdout)
+    assert values["threshold_v"] == pytest.approx(6.3, rel=1e-3)
