@@ -4,29 +4,29 @@ riesel-guard detector threshold
 .include $ROOT/benches/wells_string.inc
 
 * Converged tolerance for the means behind the gate resistors (design notes, "Converged
-* transients"): Newton's tolerance a hundred times tighter than the default, the time step's
-* error control as at reltol 1e-4
-.options reltol=1e-6 trtol=700
+* transients"): Newton's tolerance a thousand times tighter than the default, the time step's
+* error control as at the default, so the 30 ps largest step sets the step
+.options reltol=1e-6 trtol=7000
 
 * TX tone: staircase envelope times a sine; node frequency holds the tone in GHz
 * Each tone starts at 20 dBm, the margin's level, and climbs in five steps of 1.2 us to an ANT
-* peak above the specification's 6 V at every corner, so that a threshold under 6 V is crossed:
-* 20, 24, 26, 28 and 30 dBm available (open-circuit peaks) at 0.9 GHz, where the switch
-* compresses (28.7 dBm gave 6.0 V at tt), and 20, 23, 25, 26.5 and 28 dBm at 1.8 GHz. A step moves the RX gates with the feeds' 0.5 us; the
-* post script takes each node's mean over three 0.25 us windows at the end of a step and
-* extrapolates a node still moving geometrically to its final value; where a bracketing step
-* is neither flat nor converging, it takes the ANT peak of the step below as the threshold (a
-* low end) and says so.
+* peak above the specification's 6 V at every corner: 20, 24, 27, 29 and 30 dBm available
+* (open-circuit peaks) at 0.9 GHz, where the switch compresses (28.7 dBm gave 6.0 V at tt), and
+* 20, 24, 26, 27 and 28 dBm at 1.8 GHz. The fourth step of each lands just above 6 V.
+* A step moves the RX gates with the feeds' 0.5 us; the post script takes each node's mean over
+* three 0.25 us windows at the end of a step and extrapolates a node still moving geometrically
+* to its final value; where a bracketing step is neither flat nor converging, the threshold lies
+* between the step below and that step, and the post script says so.
 * A node that already rose 20 mV at or next to the lowest step makes the threshold a ceiling:
 * that step's ANT peak, or a lower crossing of another node. If a transient stops early, the post
 * script keeps the steps already completed.
 vdd vdd 0 {vdd}
 vfrequency frequency 0 0.9
 venvelope1 envelope1 0 pwl(0 6.32456 1200n 6.32456 1201n 10.02374 2400n 10.02374
-+ 2401n 12.61915 3600n 12.61915 3601n 15.88656 4800n 15.88656
++ 2401n 14.15892 3600n 14.15892 3601n 17.82502 4800n 17.82502
 + 4801n 20.00000 6000n 20.00000)
-venvelope2 envelope2 0 pwl(0 6.32456 1200n 6.32456 1201n 8.93367 2400n 8.93367
-+ 2401n 11.24683 3600n 11.24683 3601n 13.36688 4800n 13.36688
+venvelope2 envelope2 0 pwl(0 6.32456 1200n 6.32456 1201n 10.02374 2400n 10.02374
++ 2401n 12.61915 3600n 12.61915 3601n 14.15892 4800n 14.15892
 + 4801n 15.88656 6000n 15.88656)
 benvelope envelope 0 v = v(frequency) < 1.35 ? v(envelope1) : v(envelope2)
 bsource tone 0 v = v(envelope) * sin(2 * 3.141592653589793e9 * v(frequency) * time)

@@ -19,9 +19,9 @@ RISE = 0.02
 MARGIN_DBM = 20
 RUNS = {
     "0g9": {"frequency": 0.9e9, "file": "det_0g9.raw", "step": 1.2e-6,
-            "levels": [20, 24, 26, 28, 30]},
+            "levels": [20, 24, 27, 29, 30]},
     "1g8": {"frequency": 1.8e9, "file": "det_1g8.raw", "step": 1.2e-6,
-            "levels": [20, 23, 25, 26.5, 28]},
+            "levels": [20, 24, 26, 27, 28]},
 }
 
 # Junction check: the deck's last transient holds the 1.8 GHz tone at 20 dBm for
@@ -196,6 +196,31 @@ def threshold(steps, complete=True):
     return value, None
 
 
+def ceiling(steps):
+    """ANT peak that the threshold cannot exceed, or None if no node rose 20 mV.
+
+    threshold() takes the low end of an unsettled node's range, which bounds the margin; the
+    specification's highest threshold needs the other end. A node crosses at or below the
+    first step where it stands 20 mV up: at the interpolated crossing when both bracketing
+    steps settled, else at that step's ANT peak.
+    """
+    found = {}
+    for name in NODES:
+        for index, step in enumerate(steps):
+            rise = step["rises"][name]
+            if rise < RISE:
+                continue
+            below = steps[index - 1] if index else None
+            if below and below["settled"][name] and step["settled"][name]:
+                low = below["rises"][name]
+                share = (RISE - low) / (rise - low)
+                found[name] = below["peak"] + share * (step["peak"] - below["peak"])
+            else:
+                found[name] = step["peak"]
+            break
+    return rf.worst(found, highest=False)[1] if found else None
+
+
 def lower_threshold(thresholds):
     """The lower threshold of several frequencies, each a (value, bound) pair.
 
@@ -245,7 +270,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         # Measure each frequency's staircase
-        thresholds, peaks, gates = {}, {}, {}
+        thresholds, ceilings, peaks, gates = {}, {}, {}, {}
         for key, setting in RUNS.items():
             levels = setting["levels"]
             run = raw.read(folder / setting["file"])
@@ -258,6 +283,7 @@ def main():
                 log(f"{key}: {step['dbm']:4g} dBm, ANT peak {step['peak']:.3f} V, "
                     f"largest rise {rise * 1e3:7.2f} mV")
             thresholds[key] = threshold(steps, len(steps) == len(levels))
+            ceilings[key] = ceiling(steps)
             peaks[key] = steps[levels.index(MARGIN_DBM)]["peak"]
             gates[key] = top_gate(run, setting["frequency"], levels, setting["step"])
 
@@ -282,7 +308,15 @@ def main():
         log(f"threshold_v is a bound: the threshold lies above {value:.3f} V at {key}")
     elif bound == BELOW:
         log(f"threshold_v is a bound: the threshold lies at or below {value:.3f} V")
-    if bound == ABOVE and value < SPEC_THRESHOLD_MAX:
+    # Print the threshold's upper end for the specification's highest threshold
+    tops = {key: top for key, top in ceilings.items() if top is not None}
+    if tops:
+        top_key, top = rf.worst(tops, highest=False)
+        if top > value + 1e-9:
+            log(f"the threshold lies between {value:.3f} and {top:.3f} V ({top_key}); "
+                "threshold_v takes the upper end, the margin the lower")
+        print(f"threshold_v = {top:.4f}")
+    elif bound == ABOVE and value < SPEC_THRESHOLD_MAX:
         log(f"threshold_v not measured: the staircase stopped at {value:.3f} V of ANT peak, "
             f"under {SPEC_THRESHOLD_MAX} V, without a 20 mV rise")
     else:

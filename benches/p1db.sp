@@ -3,9 +3,9 @@ riesel-guard TX input compression at 0.9 GHz
 .include $ROOT/benches/wells.inc
 
 * Converged tolerance for the means behind the gate resistors (design notes, "Converged
-* transients"): Newton's tolerance a hundred times tighter than the default, the time step's
-* error control as at reltol 1e-4
-.options reltol=1e-6 trtol=700
+* transients"): Newton's tolerance a thousand times tighter than the default, the time step's
+* error control as at the default, so the 30 ps largest step sets the step
+.options reltol=1e-6 trtol=7000
 
 vdd vdd 0 {vdd}
 

@@ -78,10 +78,13 @@ def forward(run, found, start=None, stop=None):
     time = run.scale
     start = time[0] if start is None else start
     stop = time[-1] if stop is None else stop
-    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15 or stop <= start:
+
+    # Allow the simulator's first and last points a thousandth of the window off its ends
+    slack = 1e-3 * (stop - start)
+    if start < time[0] - slack or stop > time[-1] + slack or stop <= start:
         raise raw.RawError(f"window {start:g} to {stop:g} s lies outside the run, "
                            f"{time[0]:g} to {time[-1]:g} s")
-    window = (time >= start) & (time <= stop)
+    window = (time >= start - slack) & (time <= stop + slack)
     if np.count_nonzero(window) < 2:
         raise raw.RawError("fewer than two points in the window")
     rows = []

@@ -149,6 +149,35 @@ def test_unsettled_gate_below_the_crossing_gives_its_low_end(capsys):
                                    setting["step"])
     assert det_post.threshold(steps) == (pytest.approx(PEAKS[1], rel=1e-3), None)
     assert "f1 had not settled" in capsys.readouterr().err
+    # The threshold cannot lie above the step where f1 first stands 20 mV up
+    assert det_post.ceiling(steps) == pytest.approx(PEAKS[2], rel=1e-3)
+
+
+def test_ceiling_takes_a_settled_crossing_or_none():
+    setting = det_post.RUNS["0g9"]
+    steps = det_post.measure_steps(_plot(staircase(setting, PEAKS, RISES)), setting["frequency"],
+                                   setting["levels"], setting["step"])
+    assert det_post.ceiling(steps) == pytest.approx(CROSSING, rel=1e-3)
+    steps = det_post.measure_steps(_plot(staircase(setting, PEAKS, [0.0] * len(PEAKS))),
+                                   setting["frequency"], setting["levels"], setting["step"])
+    assert det_post.ceiling(steps) is None
+
+
+def test_post_prints_both_ends_of_an_unsettled_range(complete):
+    # f1 ramps from the third step: the threshold lies between 3.9 and 4.9 V
+    setting = det_post.RUNS["0g9"]
+    vectors = staircase(setting, PEAKS, RISES)
+    time = vectors["time"]
+    index = np.minimum((time / setting["step"] * (1 - 1e-12)).astype(int), len(PEAKS) - 1)
+    within = time - index * setting["step"]
+    vectors["v(xdut.xcore.f1)"] = QUIESCENT + np.where(index >= 2, 0.02e6 * within, 0.0)
+    write_raw(complete / "det_0g9.raw", vectors)
+    result = run_post(complete)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["threshold_v"] == pytest.approx(PEAKS[2], rel=1e-3)
+    assert values["margin_v"] == pytest.approx(PEAKS[1] - 2.9, rel=1e-3)
+    assert "upper end" in result.stderr
 
 
 def manual_steps(rises_by_node, unsettled=()):

@@ -171,3 +171,14 @@ def test_simulated_netlists_fail_on_a_missing_include(tmp_path):
     (tmp_path / "run.sp").write_text("deck\n.include nowhere.spice\n.end\n")
     with pytest.raises(netlist.NetlistError, match="missing"):
         netlist.simulated_netlists(tmp_path / "run.sp")
+
+
+def test_window_allows_the_first_point_a_little_late():
+    # ngspice's first saved point after tstart lies a few picoseconds past it
+    time = np.linspace(1.0e-6 + 15e-12, 1.3e-6, 1001)
+    vectors = {"time": time, "v(a)": np.full_like(time, 0.3)}
+    run = raw.Raw("t", "Transient Analysis", list(vectors), vectors)
+    found = [("xa", "anode-cathode", "a", "0")]
+    assert junctions.forward(run, found, 1.0e-6, 1.3e-6)[0][0] == pytest.approx(0.3)
+    with pytest.raises(raw.RawError):
+        junctions.forward(run, found, 0.9e-6, 1.3e-6)
