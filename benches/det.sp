@@ -12,7 +12,8 @@ riesel-guard detector threshold
 * Each tone starts at 20 dBm, the margin's level, and climbs in five steps of 1.2 us to an ANT
 * peak above the specification's 6 V at every corner: 20, 24, 27, 29 and 30 dBm available
 * (open-circuit peaks) at 0.9 GHz, where the switch compresses (28.7 dBm gave 6.0 V at tt), and
-* 20, 24, 26, 27 and 28 dBm at 1.8 GHz. The fourth step of each lands just above 6 V.
+* 20, 24, 26, 27 and 28 dBm at 1.8 GHz. The fourth step of each lands near 6 V (5.8 to 6.2 V
+* over the corners), the fifth above it.
 * A step moves the RX gates with the feeds' 0.5 us; the post script takes each node's mean over
 * three 0.25 us windows at the end of a step and extrapolates a node still moving geometrically
 * to its final value; where a bracketing step is neither flat nor converging, the threshold lies
