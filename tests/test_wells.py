@@ -1,6 +1,8 @@
 """Well-diode settings of the transient benches."""
 
 import importlib.util
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -108,3 +110,29 @@ def test_missing_card_fails():
 def test_card_without_grading_fails():
     with pytest.raises(wells.KitError):
         wells.sidewall_settings({"pb": 0.5, "tpb": 1e-3, "mj": 0.3})
+
+
+def test_several_instances_are_written_in_order(tmp_path):
+    print("writing the settings of two blocks, as the arms bench needs")
+    script = Path(__file__).resolve().parents[1] / "benches" / "wells.py"
+    ip = tmp_path / "ip"
+    ip.mkdir()
+    (ip / "blocks.spice").write_text(
+        ".subckt one a\nxw1 a d sky130_fd_pr__model__parasitic__diode_pw2dn area=1 perim=4\n"
+        ".ends one\n.subckt two a\nxs a d sky130_fd_pr__model__parasitic__diode_ps2dn area=1"
+        " perim=4\n.ends two\n")
+    kit = tmp_path / "kit.spice"
+    ps2dn = CARD.replace("diode_pw2dn", "diode_ps2dn").replace(
+        "diodeint", "sky130_fd_pr__model__parasitic__diode_ps2dn_diode")
+    kit.write_text(CARD + ps2dn)
+    result = subprocess.run([sys.executable, str(script), "--ip", str(ip), "--kit", str(kit),
+                             "--top", "two", "one", "--instance", "xb", "xa"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    models = [line.split()[1] for line in result.stdout.splitlines()
+              if line.startswith("altermod")]
+    assert models[0].startswith("xb.xs:") and models[-1].startswith("xa.xw1:")
+    result = subprocess.run([sys.executable, str(script), "--ip", str(ip), "--kit", str(kit),
+                             "--top", "two", "--instance", "xb", "xa"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
