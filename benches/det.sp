@@ -83,7 +83,7 @@ alter istring dc = 0
 destroy all
 
 * Step the tone at 0.9 GHz, then at 1.8 GHz
-echo "det: reltol $reltol"
+echo "det: reltol $reltol, trtol $trtol"
 save v(ant) v(envelope) v(xdut.grx_series) v(xdut.xcore.f1) v(xdut.xcore.f2) v(xdut.xcore.f3) v(xdut.xcore.f4) v(xdut.xcore.f5) v(xdut.xcore.fh) v(xdut.xcore.hold) @r.xdut.xcore.xrxseries.xrg1.rbody[i]
 tran 30p 6u 0 30p
 write det_0g9.raw v(ant) v(envelope) v(xdut.grx_series) v(xdut.xcore.f1) v(xdut.xcore.f2) v(xdut.xcore.f3) v(xdut.xcore.f4) v(xdut.xcore.f5) v(xdut.xcore.fh) v(xdut.xcore.hold) @r.xdut.xcore.xrxseries.xrg1.rbody[i]

@@ -39,7 +39,7 @@ xdut ant tx rx txen rxen vdd 0 riesel_guard
 
 .control
 set num_threads=1
-echo "p1db: reltol $reltol"
+echo "p1db: reltol $reltol, trtol $trtol"
 
 * Run the staircase
 save v(ant) v(tx) v(tone) v(xdut.grx_series) v(xdut.gtx_shunt) v(xdut.xcore.f1) v(xdut.xcore.f2) v(xdut.xcore.f3) v(xdut.xcore.f4) v(xdut.xcore.f5) v(xdut.xcore.fh) v(xdut.xcore.hold) @r.xdut.xcore.xrxseries.xrg1.rbody[i]
