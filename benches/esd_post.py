@@ -25,7 +25,8 @@ MOS = {"sky130_fd_pr__nfet_01v8": 4, "sky130_fd_pr__pfet_01v8": 4}
 DIODES = {"sky130_fd_pr__model__parasitic__diode_pw2dn": 2,
           "sky130_fd_pr__model__parasitic__diode_ps2dn": 2}
 # Resistor ends and body; MIM top and bottom plates
-PASSIVES = {"sky130_fd_pr__res_high_po": 3, "sky130_fd_pr__cap_mim_m3_1": 2}
+PASSIVES = {"sky130_fd_pr__res_high_po": 3, "sky130_fd_pr__cap_mim_m3_1": 2,
+            "sky130_fd_pr__cap_mim_m3_2": 2}
 # A junction forward-biased past this conducts in silicon; the esd_wells row holds it
 JUNCTION_FORWARD_MAX = 0.5
 DEVICES = ["series1", "series2", "series3", "series4", "series5", "shunt"]

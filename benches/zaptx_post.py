@@ -10,13 +10,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import raw  # noqa: E402
+from measure import junctions, netlist, raw  # noqa: E402
 import esd_post as esd  # noqa: E402
 
 RAW = "zaptx.raw"
 # The deck runs to 2 us; a transient that stopped before the feeds recovered is no figure
 RUN_END = 2e-6
-PINS = ["ant", "tx", "rx", "txen", "rxen", "vdd", "0"]
 SHUNT_GATE = "xdut.xcore.fh"
 
 
@@ -42,7 +41,8 @@ def figures(run, devices):
     found = pin_peaks(run)
     worst, worst_name, blocks = esd.largest_pairs(run, devices)
     found["pair_max_v"] = worst
-    found["well_forward_max_v"] = esd.well_forward(run, devices)[0][0]
+    kit = [device for device in devices if junctions.is_kit_device(device[1])]
+    found["well_forward_max_v"] = junctions.forward(run, junctions.junctions(kit))[0][0]
     return found, worst_name, blocks
 
 
@@ -50,15 +50,12 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 
     # Read the netlist that ran
-    netlists = sys.argv[1:] or esd.simulated_netlists(folder / "run.sp")
+    netlists = sys.argv[1:] or netlist.simulated_netlists(folder / "run.sp")
     run = raw.read(folder / RAW)
     log(f"{len(run.scale)} points, {len(netlists)} netlists")
 
-    # Flatten the top level
-    subcircuits = esd.read_subcircuits(netlists)
-    devices = []
-    esd.flatten(subcircuits, esd.TOP, "xdut",
-                dict(zip(subcircuits[esd.TOP]["ports"], PINS)), devices)
+    # Flatten the switch under the deck's own pin names
+    devices = netlist.devices_under(netlists, "xdut", esd.is_probed)
     log(f"{len(devices)} transistors, well diodes, resistors and MIMs")
 
     # Report the pins, the pairs and the wells
@@ -73,5 +70,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (raw.RawError, KeyError, ValueError, OSError) as error:
+    except (raw.RawError, netlist.NetlistError, KeyError, ValueError, OSError) as error:
         raise SystemExit(f"zaptx: {error}")
