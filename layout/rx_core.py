@@ -100,14 +100,20 @@ class Layout:
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=kind))
 
 
-# Switch device: rows of fingers with shared diffusion, buses between rows
+# Switch column: each device one row of fingers, the rows stacked so that the bus between two
+# rows is the node they share. The zap current crosses each bus on its short side and runs
+# along metal only in the ANT and VSS straps.
 
 STRIP = 0.29        # source or drain strip between gates, as the schematic's ad and as assume
-TAP = 0.41          # p-tap ring width
-GAP = 0.6           # tap ring to diffusion
-BUS = 3.0           # drain or source bus between two rows
-BAR = (0.3, 0.8)    # gate bar, from the diffusion edge
-COLLECTOR = 0.6     # met1 gate collector at each end of the bars
+TAP = 0.41          # p-tap width
+BAR = (0.3, 0.8)    # gate bar of the detector's nfets, from the diffusion edge
+LANDING = 0.8       # strip length under a bus, for its via1
+TAP_GAP = 0.5       # body tap to diffusion, room for both implants
+ROW_SPACE = 2.2     # row to row in one deep n-well: gate bar, n-well, landing
+WELL_TOP = 2.4      # diffusion to the deep n-well's top edge, above the gate bar
+STRAP = 12.0        # met5 of the ANT and VSS straps beyond their bus
+RISER = 1.0         # riser pitch in the margins
+SEGMENT_FINGERS = 56  # fingers between two body taps: 25 um, every diffusion within 15 um of one
 
 
 def tap_ring(layout, x0, y0, x1, y1, implant="psdm", width=TAP):
@@ -125,86 +131,87 @@ def tap_ring(layout, x0, y0, x1, y1, implant="psdm", width=TAP):
         layout.cuts("licon", *a, margin=inset)
 
 
-def gate_bar(layout, x0, x1, y0, y1, right, left=None):
-    """Poly bar over a row's gate ends, contacted in li along its length, met1 at the collectors
-    (one at each end where left is given, which quarters the bar's resistance)."""
-    xa = left[0] if left else x0
-    layout.rect("poly", xa - (0.1 if left else 0.0), y0, right[1] + 0.1, y1)
+def gate_bar(layout, x0, x1, y0, y1, right):
+    """Poly bar over a row's gate ends, contacted in li along its length, met1 at its end."""
+    layout.rect("poly", x0, y0, right[1] + 0.1, y1)
     centre_y = (y0 + y1) / 2
-    layout.cuts("licon", xa + 0.05, centre_y - 0.085, right[1] - 0.05, centre_y + 0.085)
-    layout.rect("npc", xa - 0.05, centre_y - 0.185, right[1] + 0.05, centre_y + 0.185)
-    layout.rect("li", xa - 0.05, centre_y - 0.205, right[1] + 0.05, centre_y + 0.205)
-    for collector in (right, left) if left else (right,):
-        layout.cuts("mcon", collector[0], centre_y - 0.085, collector[1], centre_y + 0.085)
+    layout.cuts("licon", x0 + 0.05, centre_y - 0.085, right[1] - 0.05, centre_y + 0.085)
+    layout.rect("npc", x0 - 0.05, centre_y - 0.185, right[1] + 0.05, centre_y + 0.185)
+    layout.rect("li", x0 - 0.05, centre_y - 0.205, right[1] + 0.05, centre_y + 0.205)
+    layout.cuts("mcon", right[0], centre_y - 0.085, right[1], centre_y + 0.085)
 
 
-def switch(layout, x0, y0, finger, length, fingers, per_row, left, right):
-    """A switch device in its p-well from (x0, y0): tap ring, rows, buses to x = left and right.
+def tap_column(layout, x0, y0, x1, y1):
+    """A p-tap column in li with contacts."""
+    layout.rect("tap", x0, y0, x1, y1)
+    layout.rect("li", x0, y0, x1, y1)
+    layout.rect("psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    layout.cuts("licon", x0, y0 + 0.1, x1, y1 - 0.1, margin=0.12)
 
-    Rows alternate: even rows have drains up, odd rows drains down, so each bus serves two rows.
-    Returns the device's box, gate collector and body tap positions.
+
+def switch_row(layout, x0, ya, finger, length, fingers, gate_x):
+    """One row of fingers from (x0, ya), drains up, gate bar above the drains.
+
+    The row is cut into segments of at most SEGMENT_FINGERS with a body tap between each two,
+    so that no diffusion lies 15 um or more from a tap (LU.2.1). Drain strips end in a via1
+    landing at the row's top, under the bus above; source strips reach down into the bus
+    below. The gate bar's met1 strap runs the whole row, left to gate_x. Returns the
+    diffusion's right end, the body tap's stub point and the p-well box.
     """
     pitch = length + STRIP
-    rows = math.ceil(fingers / per_row)
-    counts = [per_row] * (rows - 1) + [fingers - per_row * (rows - 1)]
-    diffusion_x0 = x0 + TAP + GAP + COLLECTOR + 0.6
-    diffusion_x1 = diffusion_x0 + per_row * pitch + STRIP
-    collector = (diffusion_x1 + 0.6, diffusion_x1 + 0.6 + COLLECTOR)
-    left_collector = (diffusion_x0 - 0.6 - COLLECTOR, diffusion_x0 - 0.6)
-    x1 = collector[1] + GAP + TAP
-    row_y = y0 + TAP + 0.3 + BUS
-    regions, row_edges = [(y0 + TAP + 0.3, row_y)], []
-    for r in range(rows):
-        row_edges.append((row_y, row_y + finger))
-        regions.append((row_y + finger, row_y + finger + BUS))
-        row_y += finger + BUS
-    y1 = regions[-1][1] + 0.3 + TAP
-    tap_ring(layout, x0, y0, x1, y1)
-    layout.rect("nsdm", diffusion_x0 - 0.125, row_edges[0][0] - 0.125, diffusion_x1 + 0.125,
-                row_edges[-1][1] + 0.125)
-    # Rows: diffusion, gates, strips with contacts
-    for r, ((ya, yb), count) in enumerate(zip(row_edges, counts)):
-        layout.rect("diff", diffusion_x0, ya, diffusion_x0 + count * pitch + STRIP, yb)
-        up = r % 2 == 0
-        for j in range(count):
-            gate_x = diffusion_x0 + STRIP + j * pitch
-            layout.rect("poly", gate_x, ya - (0.13 if up else BAR[0]), gate_x + length,
-                        yb + (BAR[0] if up else 0.13))
-        for i in range(count + 1):
-            strip_x = diffusion_x0 + i * pitch
-            layout.cuts("licon", strip_x + 0.06, ya + 0.06, strip_x + STRIP - 0.06, yb - 0.06)
-            layout.rect("li", strip_x + 0.06, ya, strip_x + STRIP - 0.06, yb)
-            layout.cuts("mcon", strip_x + 0.06, ya + 0.06, strip_x + STRIP - 0.06, yb - 0.06)
-        edge = yb if up else ya
-        bar = (edge + BAR[0], edge + BAR[1]) if up else (edge - BAR[1], edge - BAR[0])
-        last_gate = diffusion_x0 + STRIP + (count - 1) * pitch + length
-        gate_bar(layout, diffusion_x0 + STRIP, last_gate, *bar, collector, left_collector)
-    # Strips in met1 over their row and into the bus of their kind only, so that drain and
-    # source strips face each other along the fingers and nowhere else
-    for r, ((ya, yb), count) in enumerate(zip(row_edges, counts)):
-        for i in range(count + 1):
-            strip_x = diffusion_x0 + i * pitch + STRIP / 2
-            up = (i % 2 == 1) == (r % 2 == 0)
-            y_lo, y_hi = (ya, regions[r + 1][1]) if up else (regions[r][0], yb)
-            layout.rect("met1", strip_x - 0.13, y_lo, strip_x + 0.13, y_hi)
-    drains, sources = [], []
-    for k, (ya, yb) in enumerate(regions):
-        drain = k % 2 == 1
-        (drains if drain else sources).append((ya, yb))
-        # Skip strips that no row next to this bus has
-        near = [counts[r] for r in (k - 1, k) if 0 <= r < rows]
-        for i in range(max(near) + 1):
-            if (i % 2 == 1) == drain:
-                strip_x = diffusion_x0 + i * pitch + STRIP / 2
-                layout.cuts("via1", strip_x - 0.075, ya + 0.1, strip_x + 0.075, yb - 0.1)
-        xa, xb = (left, diffusion_x1 + 0.2) if drain else (diffusion_x0 - 0.2, right)
-        layout.rect("met2", xa, ya, xb, yb)
-        layout.rect("met3", xa, ya, xb, yb)
-        layout.cuts("via2", xa, ya, xb, yb, margin=0.1)
-    for a, b in (left_collector, collector):
-        layout.rect("met1", a, regions[1][0] if rows > 1 else row_edges[0][1], b, y1 + 0.5)
-    return {"box": (x0, y0, x1, y1), "collector": collector, "collector_left": left_collector,
-            "drains": drains, "sources": sources, "top": y1}
+    yb = ya + finger
+    counts = [SEGMENT_FINGERS] * (fingers // SEGMENT_FINGERS)
+    if fingers % SEGMENT_FINGERS:
+        counts.append(fingers % SEGMENT_FINGERS)
+    if any(n % 2 for n in counts):
+        raise ValueError(f"a row of {fingers} fingers does not split into even segments")
+    taps, gates, x = [(x0 - TAP_GAP - TAP, x0 - TAP_GAP)], [], x0
+    for n in counts:
+        x1 = x + n * pitch + STRIP
+        layout.rect("diff", x, ya, x1, yb)
+        layout.rect("nsdm", x - 0.125, ya - 0.125, x1 + 0.125, yb + 0.125)
+        for j in range(n):
+            gx = x + STRIP + j * pitch
+            layout.rect("poly", gx, ya - 0.13, gx + length, yb + 0.3)
+            gates.append(gx)
+        # Strips: li and contacts over the diffusion, met1 to their landing
+        for i in range(n + 1):
+            sx = x + i * pitch
+            cx = sx + STRIP / 2
+            layout.rect("li", sx + 0.06, ya, sx + STRIP - 0.06, yb)
+            layout.cuts("licon", sx + 0.06, ya + 0.06, sx + STRIP - 0.06, yb - 0.06)
+            if i % 2:
+                layout.cuts("mcon", sx + 0.06, ya + 0.06, sx + STRIP - 0.06, yb - LANDING - 0.1)
+                layout.rect("met1", cx - 0.13, ya, cx + 0.13, yb)
+                layout.cuts("via1", cx - 0.075, yb - LANDING + 0.05, cx + 0.075, yb - 0.09)
+            else:
+                layout.cuts("mcon", sx + 0.06, ya + 0.06, sx + STRIP - 0.06, yb - 0.06)
+                layout.rect("met1", cx - 0.13, ya - LANDING, cx + 0.13, yb)
+                layout.cuts("via1", cx - 0.075, ya - LANDING + 0.09, cx + 0.075, ya - 0.05)
+        taps.append((x1 + TAP_GAP, x1 + TAP_GAP + TAP))
+        x = x1 + 2 * TAP_GAP + TAP
+    for a, b in taps:
+        tap_column(layout, a, ya, b, yb)
+    # Gate bar over the whole row, strapped in met1
+    first, last = gates[0], gates[-1] + length
+    layout.rect("poly", first, yb + 0.3, last, yb + 1.1)
+    layout.cuts("licon", first + 0.05, yb + 0.615, last - 0.05, yb + 0.785)
+    layout.rect("npc", first - 0.05, yb + 0.515, last + 0.05, yb + 0.885)
+    layout.rect("li", first - 0.05, yb + 0.495, last + 0.05, yb + 0.905)
+    layout.cuts("mcon", first, yb + 0.615, last, yb + 0.785)
+    layout.rect("met1", gate_x - 0.2, yb + 0.35, last + 0.05, yb + 1.05)
+    # Stub contact on the last tap
+    right = taps[-1]
+    stub_y = ya + finger / 2
+    layout.cuts("mcon", right[0], stub_y - 0.3, right[1], stub_y + 0.3, margin=0.12)
+    return {"x1": x1, "yb": yb, "stub": (right[0], stub_y),
+            "island": (taps[0][0], ya - 0.05, right[1], yb + 0.05)}
+
+
+def row_width(fingers, length):
+    """Width of a row's diffusion and inner taps, outer taps left out."""
+    segments = math.ceil(fingers / SEGMENT_FINGERS)
+    return fingers * (length + STRIP) + segments * STRIP + (segments - 1) * (2 * TAP_GAP + TAP)
 
 
 # Wells
@@ -212,6 +219,7 @@ def switch(layout, x0, y0, finger, length, fingers, per_row, left, right):
 WELL_EDGE = 1.5     # deep n-well edge to an island's tap ring
 ISLAND_GAP = 0.3    # p-tap ring to n-well
 RING = 0.41         # n-tap and substrate ring width
+WELL_SPACE = 8.0    # deep n-well to deep n-well
 
 
 def deep_well(layout, box, islands):
@@ -232,115 +240,117 @@ def deep_well(layout, box, islands):
     return nwell_ring, substrate
 
 
-def ring_pin(layout, x, y, top):
-    """A met1 riser from a tap ring side centred at y, up to top."""
-    layout.cuts("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    layout.rect("met1", x - 0.2, y - 0.2, x + 0.2, top)
-
-
-# Switch stacks: deep n-wells of devices in a row, spines of upper metal between them
-
-ROWS = 12           # rows of fingers a switch device, about
-SPINE_END = 14.0    # width of the spines at the stack's two ends
-WELL_SPACE = 8.0    # deep n-well to deep n-well
-ISLAND_SPACE = 4.4  # island to island inside a deep n-well (room for a 6 um spine)
-PIN_RISE = 1.5      # substrate ring to the stack's pin line
-
-
-def device_width(device):
-    """Width of a switch device's p-well island."""
-    return 2 * (TAP + GAP + COLLECTOR + 0.6) + device["per_row"] * (device["l"] + STRIP) + STRIP
-
-
-def spine(layout, x0, y0, x1, y1):
-    """A vertical strap of met3, met4 and met5 with their vias."""
-    for layer in ("met3", "met4", "met5"):
+def bus(layout, x0, x1, y0, y1, layers=("met2", "met3")):
+    """A bus of stacked metal with the vias between its layers."""
+    for layer in layers:
         layout.rect(layer, x0, y0, x1, y1)
-    layout.cuts("via3", x0, y0, x1, y1, margin=0.1)
-    layout.cuts("via4", x0, y0, x1, y1, margin=0.35)
+    for bottom, cut, top in STACK:
+        if bottom in layers and top in layers:
+            layout.cuts(cut, x0, y0, x1, y1, margin=MARGIN[cut] + 0.05)
 
 
-def stack(layout, x, y, wells):
-    """Switch devices in chain order, grouped by deep n-well, from (x, y) at the left end.
+def column(layout, wells):
+    """The switch devices in chain order, top row at ANT, one deep n-well a block.
 
-    Each device is a dict with nets drain, gate, source, body and sizes finger, l, fingers.
-    Returns the pins (x, net) on the pin line in met3, the pin line's y, the spines (box, net)
-    and the box.
+    Each device is a dict with nets drain, gate, source, body, well and sizes finger, l,
+    fingers. Gates rise on the left, bodies, stack nodes and well rings on the right; every
+    riser reaches the pin line in met3. Returns the pins (x, net), the pin line's y, the
+    port labels and the box.
     """
     devices = [device for well in wells for device in well]
-    for device in devices:
-        per_row = math.ceil(device["fingers"] / ROWS)
-        device["per_row"] = per_row + per_row % 2
-    # Place islands left to right
-    cursor, boxes = x + SPINE_END, []
-    y_island = y + 1.0 + RING + WELL_EDGE
-    for w, well in enumerate(wells):
-        x_well = cursor
-        cursor += WELL_EDGE
-        for k, device in enumerate(well):
-            device["x"] = cursor
-            cursor += device_width(device) + (ISLAND_SPACE if k < len(well) - 1 else 0)
-        cursor += WELL_EDGE
-        boxes.append(x_well)
-        cursor += WELL_SPACE
-    # Spine edges between devices
-    diffusion_x0 = [device["x"] + TAP + GAP + COLLECTOR + 0.6 for device in devices]
-    diffusion_x1 = [x0 + device["per_row"] * (device["l"] + STRIP) + STRIP
-                    for x0, device in zip(diffusion_x0, devices)]
-    edges = [(x, diffusion_x0[0] - 0.7)]
-    edges += [(diffusion_x1[k] + 0.7, diffusion_x0[k + 1] - 0.7) for k in range(len(devices) - 1)]
-    edges += [(diffusion_x1[-1] + 0.7, diffusion_x1[-1] + 0.7 + SPINE_END)]
-    nets = [devices[0]["drain"]] + [device["source"] for device in devices]
     for k in range(len(devices) - 1):
         if devices[k]["source"] != devices[k + 1]["drain"]:
             raise ValueError(f"stack broken after {devices[k]['name']}")
-    # Draw the devices
-    geometry = []
+    widths = [row_width(device["fingers"], device["l"]) for device in devices]
+    half = max(widths) / 2 + TAP_GAP + TAP + WELL_EDGE + 1.0 + RING
+    centre = snap(1.0 + RISER * len(devices) + half)
+    # Rows from the bottom: VSS strap, then each well's rows with ROW_SPACE between
+    ya, y = {}, STRAP
+    for w, well in reversed(list(enumerate(wells))):
+        for device in reversed(well):
+            ya[device["name"]] = y
+            y += device["finger"] + ROW_SPACE
+        y += WELL_TOP - ROW_SPACE + WELL_SPACE + WELL_EDGE + 0.05
+    top_row = devices[0]
+    yb_top = ya[top_row["name"]] + top_row["finger"]
+    pin_y = yb_top + STRAP + 1.5
+    # Draw the rows; lower rows take the outer gate risers
+    drawn = []
     for k, device in enumerate(devices):
-        geometry.append(switch(layout, device["x"], y_island, device["finger"], device["l"],
-                               device["fingers"], device["per_row"], edges[k][0], edges[k + 1][1]))
-    top = max(drawn["box"][3] for drawn in geometry)
-    bus_top = max(max(b[1] for b in drawn["drains"] + drawn["sources"]) for drawn in geometry)
-    bus_bottom = min(min(b[0] for b in drawn["drains"] + drawn["sources"]) for drawn in geometry)
-    # Wells
-    pin_y = top + WELL_EDGE + 1.0 + RING + PIN_RISE
-    pins, index = [], 0
-    for w, well in enumerate(wells):
-        first, last = geometry[index], geometry[index + len(well) - 1]
-        box = (boxes[w], y + 1.0 + RING, last["box"][2] + WELL_EDGE, top + WELL_EDGE)
-        islands = [drawn["box"] for drawn in geometry[index:index + len(well)]]
+        x0 = snap(centre - widths[k] / 2)
+        gate_x = centre - half - 1.0 - RISER * k
+        drawn.append(switch_row(layout, x0, ya[device["name"]], device["finger"], device["l"],
+                                device["fingers"], gate_x))
+        drawn[-1].update(x0=x0, ya=ya[device["name"]], gate_x=gate_x)
+        layout.rect("met1", gate_x - 0.2, drawn[-1]["yb"] + 0.35, gate_x + 0.2, pin_y)
+    pins = [(drawn[k]["gate_x"], device["gate"], "met1") for k, device in enumerate(devices)]
+    # Buses: ANT strap, shared nodes, VSS strap
+    labels, right = [], []
+    first, last = drawn[0], drawn[-1]
+    ant = (first["x0"] - 0.2, first["x1"] + 0.2)
+    bus(layout, *ant, first["yb"] - LANDING, first["yb"] + ROW_SPACE,
+        ("met2", "met3", "met4", "met5"))
+    layout.rect("met5", *ant[:1], first["yb"] - LANDING, ant[1], first["yb"] + STRAP)
+    labels.append(("met5", devices[0]["drain"], centre, first["yb"] + STRAP / 2))
+    layout.rect("met3", centre - 0.3, first["yb"], centre + 0.3, pin_y + 0.3)
+    pins.append((centre, devices[0]["drain"], "met3"))
+    for k in range(len(devices) - 1):
+        upper, lower = drawn[k], drawn[k + 1]
+        xa = min(upper["x0"], lower["x0"]) - 0.2
+        xb = max(upper["x1"], lower["x1"]) + 0.2
+        y0, y1 = lower["yb"] - LANDING, upper["ya"]
+        if devices[k]["well"] == devices[k + 1]["well"]:
+            bus(layout, xa, xb, y0, y1)
+        else:
+            # Across two deep n-wells: met3 over the gap, met2 only at the landings
+            bus(layout, xa, xb, y0, lower["yb"] + 0.2)
+            bus(layout, xa, xb, y1 - LANDING - 0.2, y1)
+            layout.rect("met3", xa, y0, xb, y1)
+            labels.append(("met3", devices[k]["source"], centre, (y0 + y1) / 2))
+        right.append(((y0 + y1) / 2, devices[k]["source"], "met3", xb, (y0, y1), False))
+    vss = (last["x0"] - 0.2, last["x1"] + 0.2)
+    bus(layout, *vss, last["ya"] - ROW_SPACE, last["ya"], ("met2", "met3", "met4", "met5"))
+    layout.rect("met5", vss[0], 0.0, vss[1], last["ya"])
+    labels.append(("met5", devices[-1]["source"], centre, last["ya"] / 2))
+    right.append((last["ya"] - ROW_SPACE / 2, devices[-1]["source"], "met3", vss[1],
+                  (last["ya"] - ROW_SPACE, last["ya"] - 0.2), False))
+    for k, device in enumerate(devices):
+        x, y = drawn[k]["stub"]
+        right.append((y, device["body"], "met1", x, (y - 0.3, y + 0.3), False))
+    # Deep n-wells, their ring pins on the right near the well's foot
+    index = 0
+    for well in wells:
+        rows = drawn[index:index + len(well)]
+        islands = [row["island"] for row in rows]
+        box = (min(i[0] for i in islands) - WELL_EDGE, min(i[1] for i in islands) - WELL_EDGE,
+               max(i[2] for i in islands) + WELL_EDGE,
+               max(row["yb"] for row in rows) + WELL_TOP)
         nwell_ring, substrate = deep_well(layout, box, islands)
-        xa = first["box"][0]
-        ring_pin(layout, xa + 3.0, nwell_ring[3] - RING / 2, pin_y)
-        ring_pin(layout, xa + 4.5, substrate[3] - RING / 2, pin_y)
-        pins += [(xa + 3.0, well[0]["well"], "met1"), (xa + 4.5, "VSS", "met1")]
+        foot = box[1] + 0.9
+        right.append((foot + 0.8, well[0]["well"], "met1", nwell_ring[2] - RING,
+                      (foot + 0.6, foot + 1.0), True))
+        right.append((foot, "VSS", "met1", substrate[2] - RING, (foot - 0.2, foot + 0.2), True))
         index += len(well)
-    # Gate and body risers
-    for device, drawn in zip(devices, geometry):
-        gate_x, left_x = sum(drawn["collector"]) / 2, sum(drawn["collector_left"]) / 2
-        for a, b in (drawn["collector"], drawn["collector_left"]):
-            layout.rect("met1", a, drawn["box"][3], b, pin_y)
-        body_x = drawn["box"][0] + 6.0
-        if gate_x - body_x < 1.5:
-            raise ValueError(f"{device['name']}: too narrow for its pins")
-        ring_pin(layout, body_x, drawn["box"][3] - TAP / 2, pin_y)
-        pins += [(gate_x, device["gate"], "met1"), (left_x, device["gate"], "met1"),
-                 (body_x, device["body"], "met1")]
-    # Spines, with a met3 riser each
-    spines = []
-    for (xa, xb), net in zip(edges, nets):
-        spine(layout, xa, bus_bottom, xb, bus_top)
-        pin_x = (xa + xb) / 2
-        layout.rect("met3", pin_x - 0.3, bus_top, pin_x + 0.3, pin_y + 0.3)
-        pins.append((pin_x, net, "met3"))
-        spines.append(((xa, bus_bottom, xb, bus_top), net))
+    # Right risers: the highest stub takes the innermost riser
+    x_right = centre + half + 1.0
+    for n, (y, net, layer, x_from, (ya_stub, yb_stub), contact) in enumerate(
+            sorted(right, key=lambda item: -item[0])):
+        x = x_right + RISER * n
+        if contact:
+            layout.cuts("mcon", x_from + 0.12, ya_stub + 0.1, x_from + RING - 0.12,
+                        yb_stub - 0.1)
+        layout.rect(layer, x_from, ya_stub, x + 0.3, yb_stub)
+        if layer == "met3":
+            layout.rect(layer, x - 0.3, ya_stub, x + 0.3, pin_y + 0.3)
+        else:
+            layout.rect(layer, x - 0.2, ya_stub, x + 0.2, pin_y)
+        pins.append((x, net, layer))
     # Step the met1 risers up to met3 on the pin line
-    for pin_x, net, layer in pins:
+    for x, net, layer in pins:
         if layer == "met1":
-            layout.via("met1", "met3", pin_x - 0.3, pin_y - 0.3, pin_x + 0.3, pin_y + 0.3)
-    pins = [(pin_x, net) for pin_x, net, _ in pins]
-    return {"pins": pins, "pin_y": pin_y + 0.3, "spines": spines,
-            "box": (x, y, edges[-1][1], pin_y + 0.3)}
+            layout.via("met1", "met3", x - 0.3, pin_y - 0.3, x + 0.3, pin_y + 0.3)
+    return {"pins": [(x, net) for x, net, _ in pins], "pin_y": pin_y + 0.3, "labels": labels,
+            "box": (0.0, 0.0, x_right + RISER * len(right), pin_y + 0.3)}
 
 
 # Parts of the resistor and detector row: each drawn from its lower left, pins at its bottom
@@ -493,7 +503,7 @@ def island(layout, x0, y0, parts, implant="psdm"):
 # Routing channel: one met2 track a net; met3 risers from the stack below, met1 from above
 
 WIDE = {"ANT": 2.0, "RX": 2.0, "VSS": 2.0}
-GATE_TRACK = 2.0    # the switch gates' tracks: a feed MIM's plate hangs on each
+GATE_TRACK = 0.6    # the switch gates' tracks, narrow: each adds to its gate's load
 TRACK = 0.6
 TRACK_SPACE = 0.6
 
@@ -741,10 +751,9 @@ def build(paths):
     layout = Layout(netlist.TOP)
     print(f"layout: {len(stack_devices)} switch devices, {len(mims)} MIMs, "
           f"{len(devices) - len(stack_devices) - len(mims)} row devices", flush=True)
-    stacked = stack(layout, 0.0, 0.0, chain(stack_devices, pwells))
-    for (box, net) in stacked["spines"]:
-        if net in ("ANT", "RX", "VSS"):
-            layout.label("met5", net, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+    stacked = column(layout, chain(stack_devices, pwells))
+    for layer, net, x, y in stacked["labels"]:
+        layout.label(layer, net, x, y)
     # Upper part in a cell of its own, placed once the channel's height is known
     upper = Layout("upper")
     row_pins, row_width = row_blocks(upper, PIN_LINE, pwell_parts, nwell_parts, substrate_resistors,
