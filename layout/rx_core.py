@@ -587,13 +587,23 @@ def classify(devices, pwells, dnwells):
     dnw_nets = set(pwells.values()) | set(dnwells)
     stack, substrate_resistors, substrate_nfets, mims = [], [], [], []
     pwell_parts, nwell_parts = {}, {}
+    # Take the switch devices from ANT to VSS; other nfets of the blocks go by their body
+    switches = [d for d in devices if d.model == netlist.NFET
+                and d.block in ("rx_series", "rx_shunt")]
+    net = "ANT"
+    while net != "VSS":
+        following = [d for d in switches if d.nets[0] == net and d not in stack]
+        if len(following) != 1:
+            raise netlist.NetlistError(f"the switch stack does not continue from {net}")
+        stack.append(following[0])
+        net = following[0].nets[2]
     for device in devices:
         if device.model == netlist.MIM:
             mims.append(device)
             continue
         body = device.nets[-1]
-        if device.model == netlist.NFET and device.block in ("rx_series", "rx_shunt"):
-            stack.append(device)
+        if device in stack:
+            continue
         elif body in pwells:
             pwell_parts.setdefault(pwells[body], {}).setdefault(body, []).append(device)
         elif body == "VSS":
