@@ -180,12 +180,13 @@ def switch_row(layout, x0, ya, finger, length, fingers, gate_x):
             cx = sx + STRIP / 2
             layout.rect("li", sx + 0.06, ya, sx + STRIP - 0.06, yb)
             layout.cuts("licon", sx + 0.06, ya + 0.06, sx + STRIP - 0.06, yb - 0.06)
+            # Contacts along the whole strip: the extraction joins li and met1 at the
+            # contacts' centre, which must sit at the diffusion's
+            layout.cuts("mcon", sx + 0.06, ya + 0.06, sx + STRIP - 0.06, yb - 0.06)
             if i % 2:
-                layout.cuts("mcon", sx + 0.06, ya + 0.06, sx + STRIP - 0.06, yb - LANDING - 0.1)
                 layout.rect("met1", cx - 0.13, ya, cx + 0.13, yb)
                 layout.cuts("via1", cx - 0.075, yb - LANDING + 0.05, cx + 0.075, yb - 0.09)
             else:
-                layout.cuts("mcon", sx + 0.06, ya + 0.06, sx + STRIP - 0.06, yb - 0.06)
                 layout.rect("met1", cx - 0.13, ya - LANDING, cx + 0.13, yb)
                 layout.cuts("via1", cx - 0.075, ya - LANDING + 0.09, cx + 0.075, ya - 0.05)
         taps.append((x1 + TAP_GAP, x1 + TAP_GAP + TAP))
@@ -240,13 +241,25 @@ def deep_well(layout, box, islands):
     return nwell_ring, substrate
 
 
-def bus(layout, x0, x1, y0, y1, layers=("met2", "met3")):
-    """A bus of stacked metal with the vias between its layers."""
+def bus(layout, x0, x1, y0, y1, layers=("met2", "met3"), centre=None):
+    """A bus of stacked metal, its vias in one band along it.
+
+    The resistance extraction joins two layers at one point for each connected via array, so
+    the band is cut into short clusters: each joins the layers where it stands.
+    """
     for layer in layers:
         layout.rect(layer, x0, y0, x1, y1)
+    middle = (y0 + y1) / 2 if centre is None else centre
     for bottom, cut, top in STACK:
         if bottom in layers and top in layers:
-            layout.cuts(cut, x0, y0, x1, y1, margin=MARGIN[cut] + 0.05)
+            half = 0.9 if cut == "via4" else 0.45
+            ya, yb = max(y0, middle - half), min(y1, middle + half)
+            size, space = CUT[cut]
+            cluster = 3 * size + 2 * space + 2 * MARGIN[cut]
+            x = x0 + 0.2
+            while x + cluster <= x1 - 0.2:
+                layout.cuts(cut, x, ya, x + cluster, yb, margin=MARGIN[cut])
+                x += cluster + 2 * space + size
 
 
 def column(layout, wells):
@@ -544,12 +557,15 @@ def plan_channel(bottom, top, plates, widths=None):
             "widths": {n: widths.get(n, TRACK) for n in where}}
 
 
-def draw_channel(layout, plan, y0, bottom, top, plates, ports):
-    """Tracks, risers and their vias; every net named on its track, ports as pins."""
+def draw_channel(layout, plan, y0, bottom, top, plates, ports, named):
+    """Tracks, risers and their vias; every net named on its track, ports as pins, except the
+    nets already named where the zap current enters and leaves."""
     for net, centre_y in plan["where"].items():
         half = plan["widths"][net] / 2
         a, b = plan["spans"][net]
         layout.rect("met2", a - 1.0, y0 + centre_y - half, b + 1.0, y0 + centre_y + half)
+        if net in named:
+            continue
         if net in ports:
             layout.label("met2", net, a, y0 + centre_y)
         else:
@@ -780,7 +796,8 @@ def build(paths):
                         targets, gates)
     plan = plan_channel(stacked["pins"], row_pins, mim_pins, {net: GATE_TRACK for net in gates})
     y_channel = stacked["pin_y"]
-    draw_channel(layout, plan, y_channel, stacked["pins"], row_pins, mim_pins, set(ports))
+    draw_channel(layout, plan, y_channel, stacked["pins"], row_pins, mim_pins, set(ports),
+                 {net for _, net, _, _ in stacked["labels"]})
     layout.cell.add(gdstk.Reference(upper.cell, (0, y_channel + plan["height"])))
     layout.cell.flatten()
     missing = set(ports) - {label.text for label in layout.cell.labels}
