@@ -149,14 +149,14 @@ def tap_column(layout, x0, y0, x1, y1):
     layout.cuts("licon", x0, y0 + 0.1, x1, y1 - 0.1, margin=0.12)
 
 
-def switch_row(layout, x0, ya, finger, length, fingers, gate_x):
+def switch_row(layout, x0, ya, finger, length, fingers):
     """One row of fingers from (x0, ya), drains up, gate bar above the drains.
 
     The row is cut into segments of at most SEGMENT_FINGERS with a body tap between each two,
     so that no diffusion lies 15 um or more from a tap (LU.2.1). Drain strips end in a via1
     landing at the row's top, under the bus above; source strips reach down into the bus
-    below. The gate bar's met1 strap runs the whole row, left to gate_x. Returns the
-    diffusion's right end, the body tap's stub point and the p-well box.
+    below. The gate bar's met1 strap runs the whole row. Returns the diffusion's right end,
+    the gate strap's end, the body tap's stub point and the p-well box.
     """
     pitch = length + STRIP
     yb = ya + finger
@@ -200,12 +200,12 @@ def switch_row(layout, x0, ya, finger, length, fingers, gate_x):
     layout.rect("npc", first - 0.05, yb + 0.515, last + 0.05, yb + 0.885)
     layout.rect("li", first - 0.05, yb + 0.495, last + 0.05, yb + 0.905)
     layout.cuts("mcon", first, yb + 0.615, last, yb + 0.785)
-    layout.rect("met1", gate_x - 0.2, yb + 0.35, last + 0.05, yb + 1.05)
+    layout.rect("met1", first - 0.05, yb + 0.35, last + 0.05, yb + 1.05)
     # Stub contact on the last tap
     right = taps[-1]
     stub_y = ya + finger / 2
     layout.cuts("mcon", right[0], stub_y - 0.3, right[1], stub_y + 0.3, margin=0.12)
-    return {"x1": x1, "yb": yb, "stub": (right[0], stub_y),
+    return {"x1": x1, "yb": yb, "stub": (right[0], stub_y), "gate": (last, yb + 0.7),
             "island": (taps[0][0], ya - 0.05, right[1], yb + 0.05)}
 
 
@@ -266,8 +266,8 @@ def column(layout, wells):
     """The switch devices in chain order, top row at ANT, one deep n-well a block.
 
     Each device is a dict with nets drain, gate, source, body, well and sizes finger, l,
-    fingers. Gates rise on the left, bodies, stack nodes and well rings on the right; every
-    riser reaches the pin line in met3. Returns the pins (x, net), the pin line's y, the
+    fingers. Gates, bodies, stack nodes and well rings rise on the right, near the feeds'
+    resistors and MIMs; every riser reaches the pin line in met3. Returns the pins (x, net), the pin line's y, the
     port labels and the box.
     """
     devices = [device for well in wells for device in well]
@@ -276,7 +276,7 @@ def column(layout, wells):
             raise ValueError(f"stack broken after {devices[k]['name']}")
     widths = [row_width(device["fingers"], device["l"]) for device in devices]
     half = max(widths) / 2 + TAP_GAP + TAP + WELL_EDGE + 1.0 + RING
-    centre = snap(1.0 + RISER * len(devices) + half)
+    centre = snap(1.0 + half)
     # Rows from the bottom: VSS strap, then each well's rows with ROW_SPACE between
     ya, y = {}, STRAP
     for w, well in reversed(list(enumerate(wells))):
@@ -287,16 +287,14 @@ def column(layout, wells):
     top_row = devices[0]
     yb_top = ya[top_row["name"]] + top_row["finger"]
     pin_y = yb_top + STRAP + 1.5
-    # Draw the rows; lower rows take the outer gate risers
+    # Draw the rows
     drawn = []
     for k, device in enumerate(devices):
         x0 = snap(centre - widths[k] / 2)
-        gate_x = centre - half - 1.0 - RISER * k
         drawn.append(switch_row(layout, x0, ya[device["name"]], device["finger"], device["l"],
-                                device["fingers"], gate_x))
-        drawn[-1].update(x0=x0, ya=ya[device["name"]], gate_x=gate_x)
-        layout.rect("met1", gate_x - 0.2, drawn[-1]["yb"] + 0.35, gate_x + 0.2, pin_y)
-    pins = [(drawn[k]["gate_x"], device["gate"], "met1") for k, device in enumerate(devices)]
+                                device["fingers"]))
+        drawn[-1].update(x0=x0, ya=ya[device["name"]])
+    pins = []
     # Buses: ANT strap, shared nodes, VSS strap
     labels, right = [], []
     first, last = drawn[0], drawn[-1]
@@ -330,6 +328,8 @@ def column(layout, wells):
     for k, device in enumerate(devices):
         x, y = drawn[k]["stub"]
         right.append((y, device["body"], "met1", x, (y - 0.3, y + 0.3), False))
+        x, y = drawn[k]["gate"]
+        right.append((y, device["gate"], "met1", x, (y - 0.35, y + 0.35), False))
     # Deep n-wells, their ring pins on the right near the well's foot
     index = 0
     for well in wells:
