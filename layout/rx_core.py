@@ -163,8 +163,6 @@ def switch_row(layout, x0, ya, finger, length, fingers):
     counts = [SEGMENT_FINGERS] * (fingers // SEGMENT_FINGERS)
     if fingers % SEGMENT_FINGERS:
         counts.append(fingers % SEGMENT_FINGERS)
-    if any(n % 2 for n in counts):
-        raise ValueError(f"a row of {fingers} fingers does not split into even segments")
     taps, gates, x = [(x0 - TAP_GAP - TAP, x0 - TAP_GAP)], [], x0
     for n in counts:
         x1 = x + n * pitch + STRIP

@@ -151,9 +151,55 @@ def test_missing_block_or_end_fails():
 def test_broken_stack_fails():
     text = CORE.replace("xm2 n1 F2 RX b2", "xm2 n9 F2 RX b2")
     devices, pwells, dnwells = netlist.flatten(netlist.read(text))
-    stack = rx_core.classify(devices, pwells, dnwells)[0]
     with pytest.raises(netlist.NetlistError, match="does not continue"):
-        rx_core.chain(stack, pwells)
+        rx_core.classify(devices, pwells, dnwells)
+
+
+def column_of(text):
+    """The switch column of a core, drawn alone; the shunt gets two fingers."""
+    text = text.replace("xm1 RX G s1 b1 sky130_fd_pr__nfet_01v8 w=10 l=0.15",
+                        "xm1 RX G s1 b1 sky130_fd_pr__nfet_01v8 w=10 nf=2 l=0.15")
+    devices, pwells, dnwells = netlist.flatten(netlist.read(text))
+    stack = rx_core.classify(devices, pwells, dnwells)[0]
+    layout = rx_core.Layout("column")
+    return layout, rx_core.column(layout, rx_core.chain(stack, pwells))
+
+
+def test_column_brings_every_net_to_the_pin_line():
+    layout, drawn = column_of(CORE)
+    nets = sorted({net for _, net in drawn["pins"]})
+    log(f"column pins: {nets}")
+    assert nets == sorted(["ANT", "xs.n1", "RX", "VSS", "f1", "f2", "GS", "xs.b1", "xs.b2",
+                           "xh.b1", "Z", "xh.dnw"])
+    # Gates, bodies, stack nodes and wells: one pin each, at least 0.9 um apart
+    xs = sorted(x for x, _ in drawn["pins"])
+    assert all(b - a >= 0.9 for a, b in zip(xs, xs[1:]))
+    labels = {(layer, net) for layer, net, _, _ in drawn["labels"]}
+    assert labels == {("met5", "ANT"), ("met3", "RX"), ("met5", "VSS")}
+
+
+def test_no_diffusion_far_from_a_tap():
+    # 60 fingers of the top device: two segments with a tap between them (LU.2.1)
+    layout, _ = column_of(CORE)
+    number, kind = rx_core.LAYER["diff"]
+    widths = sorted(round(p.bounding_box()[1][0] - p.bounding_box()[0][0], 3)
+                    for p in layout.cell.polygons if (p.layer, p.datatype) == (number, kind))
+    log(f"diffusion widths: {widths}")
+    assert max(widths) < 28.0
+    assert rx_core.row_width(60, 0.15) == pytest.approx(60 * 0.44 + 2 * 0.29 + 1.41)
+
+
+def test_bus_vias_stand_in_clusters():
+    layout = rx_core.Layout("bus")
+    rx_core.bus(layout, 0.0, 20.0, 0.0, 3.0)
+    number, kind = rx_core.LAYER["via2"]
+    xs = sorted({round(p.bounding_box()[0][0], 3) for p in layout.cell.polygons
+                 if (p.layer, p.datatype) == (number, kind)})
+    gaps = [round(b - a, 3) for a, b in zip(xs, xs[1:])]
+    log(f"via2 columns: {len(xs)}, gaps {sorted(set(gaps))}")
+    # Three columns a cluster at the cut pitch, then a gap wider than one column left out
+    assert sorted(set(gaps)) == [0.4, 0.97]
+    assert len(xs) % 3 == 0
 
 
 def test_channel_names_every_net():
@@ -161,8 +207,12 @@ def test_channel_names_every_net():
     top = [(4.0, "ANT"), (12.0, "xd.k1")]
     plan = rx_core.plan_channel(bottom, top, [])
     layout = rx_core.Layout("channel")
-    rx_core.draw_channel(layout, plan, 0.0, bottom, top, [], {"ANT"})
+    rx_core.draw_channel(layout, plan, 0.0, bottom, top, [], {"ANT"}, set())
     labels = {label.text: (label.layer, label.texttype) for label in layout.cell.labels}
     log(f"labels: {labels}")
     # Ports are pins; inner nets are plain text, named as Magic's flat netlist names them
     assert labels == {"ANT": rx_core.PIN["met2"], "xd_k1": rx_core.TEXT["met2"]}
+    # A port named where the zap current enters gets no second label
+    layout = rx_core.Layout("channel")
+    rx_core.draw_channel(layout, plan, 0.0, bottom, top, [], {"ANT"}, {"ANT"})
+    assert {label.text for label in layout.cell.labels} == {"xd_k1"}
