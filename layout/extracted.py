@@ -212,12 +212,12 @@ def match_resistors(parts, schematic, rename):
 
 
 def match_mims(parts, schematic, rename):
-    """Give each MIM its schematic device by its plates."""
-    wanted = {tuple(d.nets): d for d in schematic}
+    """Give each MIM its schematic device by its kind and plates."""
+    wanted = {(d.model, *d.nets): d for d in schematic}
     lines = {}
     for part in parts:
         top, bottom = (rename(n) for n in part.nodes)
-        device = wanted.pop((top, bottom), None)
+        device = wanted.pop((part.model, top, bottom), None)
         if device is None:
             raise ExtractionError(f"{part.name}: no schematic MIM with top {top}, bottom {bottom}")
         for key in ("w", "l"):
@@ -291,7 +291,7 @@ def extracted(magic_text, subcircuits, source):
     for part in parts:
         kind = ("nfet" if part.model == netlist.NFET else
                 "resistor" if part.model in RESISTOR_WIDTHS else
-                "mim" if part.model == netlist.MIM else part.model)
+                "mim" if part.model in (netlist.MIM, netlist.MIM2) else part.model)
         by_model[kind].append(part)
     unknown = set(by_model) - {"nfet", "resistor", "mim"}
     if unknown:
@@ -301,7 +301,7 @@ def extracted(magic_text, subcircuits, source):
         schematic[device.model].append(device)
     transistors = match_transistors(by_model["nfet"], schematic[netlist.NFET], rename)
     resistors, joints = match_resistors(by_model["resistor"], schematic[netlist.RESISTOR], rename)
-    mims = match_mims(by_model["mim"], schematic[netlist.MIM], rename)
+    mims = match_mims(by_model["mim"], schematic[netlist.MIM] + schematic[netlist.MIM2], rename)
 
     def net(node):
         return joints[node] if node in joints else rename(node)

@@ -15,10 +15,11 @@ from pathlib import Path
 NFET = "sky130_fd_pr__nfet_01v8"
 RESISTOR = "sky130_fd_pr__res_high_po"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
+MIM2 = "sky130_fd_pr__cap_mim_m3_2"
 PWELL_DIODE = "sky130_fd_pr__model__parasitic__diode_pw2dn"
 SUBSTRATE_DIODE = "sky130_fd_pr__model__parasitic__diode_ps2dn"
-TERMINALS = {NFET: 4, RESISTOR: 3, MIM: 2, PWELL_DIODE: 2, SUBSTRATE_DIODE: 2}
-SIZES = {NFET: ("w", "l"), RESISTOR: ("w", "l"), MIM: ("w", "l"), PWELL_DIODE: (),
+TERMINALS = {NFET: 4, RESISTOR: 3, MIM: 2, MIM2: 2, PWELL_DIODE: 2, SUBSTRATE_DIODE: 2}
+SIZES = {NFET: ("w", "l"), RESISTOR: ("w", "l"), MIM: ("w", "l"), MIM2: ("w", "l"), PWELL_DIODE: (),
          SUBSTRATE_DIODE: ()}
 DIODES = {PWELL_DIODE, SUBSTRATE_DIODE}
 TOP = "rx_core"

@@ -27,7 +27,7 @@ LAYER = {
     "polyres": (66, 13), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
     "met4": (71, 20), "via4": (71, 44), "met5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20),
-    "npc": (95, 20), "rpm": (86, 20), "capm": (89, 44),
+    "npc": (95, 20), "rpm": (86, 20), "capm": (89, 44), "capm2": (97, 44),
 }
 PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16),
        "met5": (72, 16)}
@@ -461,6 +461,60 @@ def mim(layout, x0, y0, w, l, top_x, bottom_x):
     return w + 0.28, TAB + l + 0.14
 
 
+STACK_RISE = 4.5    # cap_mim_m3_2 above its cap_mim_m3_1, room for the middle plate's vias
+
+
+class Stacked:
+    """A cap_mim_m3_2 over a cap_mim_m3_1 of the same size and swapped plates."""
+
+    def __init__(self, lower, upper):
+        self.name, self.nets, self.model = lower.name, lower.nets, lower.model
+        self.lower, self.upper = lower, upper
+
+    def size(self, key, default=None):
+        return self.lower.size(key, default)
+
+
+def pair_mims(mims):
+    """cap_mim_m3_2 devices paired with their cap_mim_m3_1 halves."""
+    plain = [d for d in mims if d.model == netlist.MIM]
+    result = [d for d in plain]
+    for upper in (d for d in mims if d.model == netlist.MIM2):
+        lower = next((d for d in result if not isinstance(d, Stacked)
+                      and list(d.nets) == list(reversed(upper.nets))
+                      and d.size("w") == upper.size("w") and d.size("l") == upper.size("l")),
+                     None)
+        if lower is None:
+            raise netlist.NetlistError(f"{upper.name}: no cap_mim_m3_1 of its size under it")
+        result[result.index(lower)] = Stacked(lower, upper)
+    return result
+
+
+def stacked_mim(layout, x0, y0, w, l, top_x, bottom_x):
+    """cap_mim_m3_2 over cap_mim_m3_1 of w by l: met3 bottom plate, met4 middle plate, met5 top
+    plate. The upper cap sits STACK_RISE higher, so that the lower cap's contacts and the
+    middle plate's riser stand in a band below it; the top plate comes down to the tab."""
+    plate_y = y0 + TAB
+    upper_y = plate_y + STACK_RISE
+    layout.rect("met3", x0, y0, x0 + w + 0.28, plate_y + l + 0.14)
+    layout.rect("capm", x0 + 0.14, plate_y, x0 + 0.14 + w, plate_y + l)
+    layout.cuts("via3", x0 + 0.44, plate_y + 0.3, x0 + w - 0.16, plate_y + 1.1)
+    layout.rect("met4", x0, plate_y + 0.1, x0 + w + 0.28, upper_y + l + 0.14)
+    layout.rect("capm2", x0 + 0.14, upper_y, x0 + 0.14 + w, upper_y + l)
+    layout.cuts("via4", x0 + 0.45, upper_y + 0.3, x0 + w - 0.17, upper_y + l - 0.3)
+    layout.rect("met5", x0 + 0.14, upper_y, x0 + 0.14 + w, upper_y + l)
+    # Middle plate riser from the band, its via4 clear of the via3 below (Magic cuts them apart)
+    layout.cuts("via4", top_x - 0.4, plate_y + 1.5, top_x + 0.4, plate_y + 2.3)
+    layout.rect("met5", top_x - 0.8, y0 - 0.5, top_x + 0.8, plate_y + 2.61)
+    # Top plate down to the bottom plate's tab
+    tab_y = y0 + 1.2
+    layout.cuts("via3", bottom_x - 0.5, tab_y - 0.5, bottom_x + 0.5, tab_y + 0.5)
+    layout.rect("met4", bottom_x - 0.8, tab_y - 0.8, bottom_x + 0.8, tab_y + 0.8)
+    layout.cuts("via4", bottom_x - 0.4, tab_y - 0.4, bottom_x + 0.4, tab_y + 0.4)
+    layout.rect("met5", bottom_x - 0.8, y0 - 0.5, bottom_x + 0.8, upper_y + 1.0)
+    return w + 0.28, TAB + STACK_RISE + l + 0.14
+
+
 def small_nfet(layout, x0, y0, finger, length, fingers):
     """nfet_01v8 with all fingers in one row; source and drain buses below, gate bar above."""
     pitch = length + STRIP
@@ -612,7 +666,7 @@ def classify(devices, pwells, dnwells):
         stack.append(following[0])
         net = following[0].nets[2]
     for device in devices:
-        if device.model == netlist.MIM:
+        if device.model in (netlist.MIM, netlist.MIM2):
             mims.append(device)
             continue
         body = device.nets[-1]
@@ -625,6 +679,9 @@ def classify(devices, pwells, dnwells):
             (substrate_nfets if is_nfet else substrate_resistors).append(device)
         elif device.model == netlist.RESISTOR and body in dnw_nets:
             nwell_parts.setdefault(body, []).append(device)
+        elif body in dnw_nets:
+            # A p-well on its own deep n-well's net
+            pwell_parts.setdefault(body, {}).setdefault(body, []).append(device)
         else:
             raise netlist.NetlistError(f"{device.name}: no well for its body {body}")
     return stack, pwell_parts, nwell_parts, substrate_resistors, substrate_nfets, mims
@@ -734,23 +791,31 @@ def mim_rows(layout, y, width, mims, blocked, targets, first):
     the channel, clear of the stack's met3 risers at x = blocked. MIMs on a net of first take
     the lowest shelves; each riser lands as near its net's target x as it may."""
     used, pins, rows = [], [], []
-    order = sorted(mims, key=lambda d: (not set(d.nets) & first, -d.size("l")))
+    mims = pair_mims(mims)
+
+    def footprint(device):
+        rise = STACK_RISE if isinstance(device, Stacked) else 0.0
+        return device.size("w") + 0.28, TAB + rise + device.size("l") + 0.14
+
+    # Stacked MIMs take the top shelves: their met5 plates leave no way down for risers above
+    order = sorted(mims, key=lambda d: (isinstance(d, Stacked), not set(d.nets) & first,
+                                        -d.size("l")))
     # Shelves filled from the right, so that the small ones end clear of the stack's risers
     x, row_y, row_height = width, y, 0.0
     for device in order:
-        w, l = device.size("w"), device.size("l")
-        if x < width and x - w - 0.28 < 0:
+        w, h = footprint(device)
+        if x < width and x - w < 0:
             row_y, x, row_height = row_y + row_height + 4.0, width, 0.0
-        x -= w + 0.28
+        x -= w
         rows.append((device, x, row_y))
         x -= MIM_GAP
-        row_height = max(row_height, TAB + l + 0.14)
+        row_height = max(row_height, h)
     # Risers: the smallest capacitors choose first
     for device, x0, y0 in sorted(rows, key=lambda r: r[0].size("w")):
         chosen = []
         for net in device.nets:
             steps = int((device.size("w") - 1.8) / 0.1) + 1
-            places = (snap(x0 + 1.0 + 0.1 * k) for k in range(steps))
+            places = [snap(x0 + 1.0 + 0.1 * k) for k in range(steps)]
             free = [c for c in places
                     if all(abs(c - u) >= MIM_PIN for u in used + chosen)
                     and all(abs(c - b) >= 1.4 for b in blocked)]
@@ -758,7 +823,8 @@ def mim_rows(layout, y, width, mims, blocked, targets, first):
                 raise ValueError(f"{device.name}: no room for its riser")
             chosen.append(min(free, key=lambda c: abs(c - targets.get(net, c))))
         used += chosen
-        mim(layout, x0, y0, device.size("w"), device.size("l"), chosen[0], chosen[1])
+        draw = stacked_mim if isinstance(device, Stacked) else mim
+        draw(layout, x0, y0, device.size("w"), device.size("l"), chosen[0], chosen[1])
         for pin_x, net in zip(chosen, device.nets):
             layout.rect("met5", pin_x - 0.8, 0.0, pin_x + 0.8, y0)
             pins.append((pin_x, net))
