@@ -301,7 +301,8 @@ def extracted(magic_text, subcircuits, source):
         schematic[device.model].append(device)
     transistors = match_transistors(by_model["nfet"], schematic[netlist.NFET], rename)
     resistors, joints = match_resistors(by_model["resistor"], schematic[netlist.RESISTOR], rename)
-    mims = match_mims(by_model["mim"], schematic[netlist.MIM] + schematic[netlist.MIM2], rename)
+    mims = match_mims(by_model["mim"], schematic[netlist.MIM] + schematic[netlist.MIM2],
+                      rename)
 
     def net(node):
         return joints[node] if node in joints else rename(node)

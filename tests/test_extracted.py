@@ -129,3 +129,30 @@ def test_garbled_extraction_fails(drop, extra, why):
 def test_empty_extraction_fails():
     with pytest.raises(extracted.ExtractionError, match="no subcircuit"):
         extracted.extracted("* nothing\n", core(), "small.spice")
+
+
+def test_mims_match_by_kind_and_plates():
+    devices, _, _ = netlist.flatten(netlist.read(
+        core_text().replace("xck1 ANT k1 sky130_fd_pr__cap_mim_m3_1 w=20 l=30",
+                            "xck1 ANT k1 sky130_fd_pr__cap_mim_m3_1 w=20 l=30\n"
+                            "xck1s k1 ANT sky130_fd_pr__cap_mim_m3_2 w=20 l=30")))
+    mims = [d for d in devices if d.model in (netlist.MIM, netlist.MIM2)]
+    for d in mims:
+        d.nets = [extracted.label(n) for n in d.nets]
+    parts = [extracted.Part("X1", ["xd_k1", "ANT"], netlist.MIM2, {"w": "20", "l": "30"}),
+             extracted.Part("X2", ["ANT", "xd_k1"], netlist.MIM, {"w": "20", "l": "30"})]
+    lines = extracted.match_mims(parts, mims, lambda n: n)
+    log(f"MIMs: {lines}")
+    assert lines["xd.xck1s"].startswith("xck1s xd_k1 ANT sky130_fd_pr__cap_mim_m3_2")
+    assert lines["xd.xck1"].startswith("xck1 ANT xd_k1 sky130_fd_pr__cap_mim_m3_1")
+    # The upper half drawn with its plates the other way round has no schematic twin
+    parts[0].nodes = ["ANT", "xd_k1"]
+    with pytest.raises(extracted.ExtractionError, match="no schematic MIM"):
+        extracted.match_mims(parts[:1], mims, lambda n: n)
+
+
+def core_text():
+    spec = importlib.util.spec_from_file_location("layout_cases", ROOT / "tests" / "test_layout.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.CORE

@@ -216,3 +216,47 @@ def test_channel_names_every_net():
     layout = rx_core.Layout("channel")
     rx_core.draw_channel(layout, plan, 0.0, bottom, top, [], {"ANT"}, {"ANT"})
     assert {label.text for label in layout.cell.labels} == {"xd_k1"}
+
+
+STACKED = CORE.replace("xck1 ANT k1 sky130_fd_pr__cap_mim_m3_1 w=20 l=30",
+                       "xck1 ANT k1 sky130_fd_pr__cap_mim_m3_1 w=20 l=30\n"
+                       "xck1s k1 ANT sky130_fd_pr__cap_mim_m3_2 w=20 l=30")
+
+
+def test_stacked_mim_pairs_with_its_lower_half():
+    devices, pwells, dnwells = netlist.flatten(netlist.read(STACKED))
+    mims = rx_core.classify(devices, pwells, dnwells)[-1]
+    paired = rx_core.pair_mims(mims)
+    log(f"MIMs: {[(type(m).__name__, m.name) for m in paired]}")
+    assert len(paired) == 1 and isinstance(paired[0], rx_core.Stacked)
+    assert (paired[0].lower.name, paired[0].upper.name) == ("xd.xck1", "xd.xck1s")
+    # Plates the same way round, or another size, find no lower half
+    for wrong in ("xck1s ANT k1 sky130_fd_pr__cap_mim_m3_2 w=20 l=30",
+                  "xck1s k1 ANT sky130_fd_pr__cap_mim_m3_2 w=20 l=31"):
+        text = STACKED.replace("xck1s k1 ANT sky130_fd_pr__cap_mim_m3_2 w=20 l=30", wrong)
+        devices, pwells, dnwells = netlist.flatten(netlist.read(text))
+        with pytest.raises(netlist.NetlistError, match="no cap_mim_m3_1"):
+            rx_core.pair_mims(rx_core.classify(devices, pwells, dnwells)[-1])
+
+
+def test_stacked_mim_footprint():
+    layout = rx_core.Layout("stack")
+    width, height = rx_core.stacked_mim(layout, 0.0, 0.0, 20.0, 30.0, 5.0, 12.0)
+    assert (width, height) == pytest.approx((20.28, rx_core.TAB + rx_core.STACK_RISE + 30.14))
+    number, kind = rx_core.LAYER["capm2"]
+    boxes = [p.bounding_box() for p in layout.cell.polygons
+             if (p.layer, p.datatype) == (number, kind)]
+    assert len(boxes) == 1
+    (x0, y0), (x1, y1) = boxes[0]
+    assert (x1 - x0, y1 - y0) == pytest.approx((20.0, 30.0))
+
+
+def test_nfet_on_its_deep_well_net():
+    text = CORE.replace("xrdnw VDD DNW VSS",
+                        "xdl VDD VDD VDD VDD sky130_fd_pr__nfet_01v8 w=5 l=0.15\n"
+                        "xsubdl VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=20 "
+                        "perim=20\nxrdnw VDD DNW VSS")
+    devices, pwells, dnwells = netlist.flatten(netlist.read(text))
+    pwell_parts = rx_core.classify(devices, pwells, dnwells)[1]
+    log(f"p-well parts on VDD: {[d.name for d in pwell_parts['VDD']['VDD']]}")
+    assert [d.name for d in pwell_parts["VDD"]["VDD"]] == ["xd.xdl"]
