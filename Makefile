@@ -41,11 +41,12 @@ metal: layout
 		--c build/layout/rx_core_extracted.spice
 
 # Effective antenna capacitance of the schematic and of the drawn core, both modes and bands:
-# sp runs of both configurations, then the difference; a design print, left out of all
+# sp runs of both configurations, then the difference; a design print, left out of all.
+# signoff sim exits non-zero on a missed row; the script fails on any run that is missing.
 .PHONY: capacitance
 capacitance: layout
-	signoff sim signoff/riesel_guard.toml sp --corner $(CORNER) --out build/sim/capacitance_schematic
-	signoff sim doc/extracted.toml sp --corner $(CORNER) --out build/sim/capacitance_drawn
+	-signoff sim signoff/riesel_guard.toml sp --corner $(CORNER) --out build/sim/capacitance_schematic
+	-signoff sim doc/extracted.toml sp --corner $(CORNER) --out build/sim/capacitance_drawn
 	$(PYTHON) tools/antenna_cap.py --schematic build/sim/capacitance_schematic/spec/sp/$(CORNER) \
 		--drawn build/sim/capacitance_drawn/spec/sp/$(CORNER)
 

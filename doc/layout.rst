@@ -43,9 +43,11 @@ rx_core`` writes the extracted netlist to ``build/extracted/rx_core.spice`` in a
 How the script reads the schematic
 ----------------------------------
 
-``layout/netlist.py`` reads the three blocks from both files, checks every line (kit model, node count, a
-positive ``w`` and ``l``), flattens them under ``rx_core`` and merges the nodes that an
-estimated wire joins. Each device then goes where its body net says:
+``layout/netlist.py`` reads the three blocks from both files, checks every line (kit model, node
+count, a positive ``w`` and ``l``), flattens them under ``rx_core`` and merges the nodes that an
+estimated wire joins. The script then takes the switch devices by walking from ANT to VSS
+through the nfets of ``rx_series`` and ``rx_shunt``; every other device goes where its body net
+says:
 
 .. list-table::
    :header-rows: 1
@@ -53,28 +55,29 @@ estimated wire joins. Each device then goes where its body net says:
 
    * - Schematic device
      - Drawn as
-   * - nfet of ``rx_series`` or ``rx_shunt``
-     - a switch device in a p-well of its own, in its block's deep n-well; the stack is ordered
-       from ANT by drain and source
-   * - nfet or resistor whose body is a p-well net (one with a pw2dn diode)
+   * - nfet on the chain from ANT to VSS
+     - one row of the switch column, in its block's deep n-well
+   * - other nfet or resistor whose body is a p-well net (one with a pw2dn diode)
      - a p-well island with a p-tap ring on that net, in a deep n-well of the detector row
+   * - nfet whose body is a deep n-well net
+     - a p-well island on that net in a deep n-well of the same net
    * - resistor whose body is a deep n-well net
      - a resistor over an n-well tied to that net
    * - nfet or resistor on VSS
      - a substrate island with a VSS tap ring
    * - ``cap_mim_m3_1``
      - a MIM of the schematic's w by l; the top plate is the first node
+   * - ``cap_mim_m3_2`` over a ``cap_mim_m3_1`` of its size with the plates swapped
+     - one stacked MIM: met3, met4 and met5 plates
    * - plain R and C lines
      - nothing: the drawn wires and plates replace the estimates
    * - pw2dn and ps2dn diodes
      - nothing drawn apart: they are the wells' own junctions
 
-A switch device has its fingers (``w/nf`` wide, ``nf x m`` of them) in about twelve rows with
-shared diffusion. Resistors longer than 40 um are drawn as equal segments in series, side by
-side; devices of one kind sit side by side in the order of the schematic, so that matched
-resistors and the threshold string's units share one row. An added device, a new size or a
-new MIM needs no edit of the script; a device that fits none of the rows above stops it with
-the reason.
+Resistors longer than 40 um are drawn as equal segments in series, side by side; devices of one
+kind sit side by side in the order of the schematic, so that matched resistors and the
+threshold string's units share one row. An added device, a new size or a new MIM needs no edit
+of the script; a device that fits none of the rows above stops it with the reason.
 
 The schematic that LVS compares
 -------------------------------
@@ -96,24 +99,32 @@ From the bottom up:
 
    * - Region
      - Contents
-   * - switch stacks
-     - ANT spine, the five RX series devices in one deep n-well, the RX spine, the shunt in its
-       own deep n-well, the VSS spine. Each device has a p-tap ring on its body net; each deep
-       n-well has an n-tap ring and a substrate ring.
+   * - switch column
+     - the VSS strap; the shunt's row in its own deep n-well; the RX bus; the five RX series rows
+       in one deep n-well, the 2.5 mm devices below the 3 mm one; the ANT strap. Each deep
+       n-well has an n-tap ring and a substrate ring. Gates, bodies, stack nodes and well rings
+       rise in the margin on the right.
    * - routing channel
-     - one met2 track a net; met3 risers from the stacks below, met1 risers from the row above,
+     - one met2 track a net; met3 risers from the column below, met1 risers from the row above,
        met5 risers from the MIMs
    * - detector row
-     - the detector's deep n-well (string, follower and hold-diode p-wells), the n-well under the
-       resistors whose body is ZDNW, the substrate resistors and the four bus-path nfets, each in
-       its tap ring
+     - the detector's deep n-wells (string, follower, hold diode and other p-wells), the
+       n-well under the resistors whose body is ZDNW, the substrate resistors and nfets, each
+       in its tap ring
    * - MIM shelves
-     - every MIM; the gate feeds' MIMs take the lowest shelves
+     - every MIM; stacked MIMs take the top shelves, since their met5 plates leave no way down
+       for the risers of MIMs above them
 
-Inside a switch device, drain and source strips alternate in met1 over the fingers. Each strip
-reaches only into the bus of its own kind; the buses between rows are met2 and met3, and run
-out to the spines of met3, met4 and met5 between devices. The gate fingers join a poly bar with
-li along it, contacted in met1 at both ends of every row.
+Each switch device is one row of fingers, ``w/nf`` wide and ``nf x m`` of them, drains up. The
+rows are stacked so that the bus between two rows is the node that they share: the sources of
+one row and the drains of the row below land on the same met2 and met3 bus, and the zap current
+crosses the bus on its short side. Drain strips end in a via1 landing under the bus above their
+row; source strips reach into the bus below. Each strip is met1 over li with a contact column
+along its whole length. The gate bar runs above the drains in poly with li and a met1 strap
+over its whole length, and leaves the row on the right. A body tap stands every 56 fingers and
+at both ends, so that no diffusion lies 15 um or more from a tap (LU.2.1); the p-well is the row
+itself, 0.35 um beyond its diffusion. Each bus keeps its vias in short clusters (see "The zap
+path").
 
 Ports and net names
 -------------------
@@ -133,14 +144,14 @@ stacked devices of the RX series stack are rx_core nets of their own (``node1``,
      - Where it is labelled
      - Notes
    * - ANT
-     - met5 of the ANT spine, met2 track
-     - the zap enters at the spine
+     - met5 of the ANT strap, at its middle
+     - the zap enters here; the level above joins its pad to the strap
    * - RX
-     - met5 of the RX spine, met2 track
+     - met3 of the RX bus, at its middle
      - between the series stack and the shunt
    * - VSS
-     - met5 of the VSS spine, met2 track
-     - the shunt's source and every substrate ring
+     - met5 of the VSS strap, at its middle
+     - the shunt's source; the substrate rings join it through the channel
    * - GSERIES, GSHUNT
      - met2 track
      - gate buses from the select drivers
@@ -149,134 +160,166 @@ stacked devices of the RX series stack are rx_core nets of their own (``node1``,
      - series and detector deep n-wells, the resistor n-well
    * - VDD
      - met2 track
-     - the two deep n-well bias resistors
+     - the deep n-well bias resistors
+
+ANT, RX and VSS carry no second label on the channel: the extraction with wire resistance takes
+a port where its label stands, and the zap current enters and leaves at the straps.
 
 The zap path
 ------------
 
-The 1.2 A path runs ANT spine, series devices, RX spine, shunt, VSS spine. Met1 carries it only
-along the 5 um strips over the fingers; the lateral current is in upper metal. The densities
-below take the drawn widths and SKY130's thicknesses (met1 and met2 0.36 um, met3 and met4
-0.845 um, met5 1.26 um).
+The 1.2 A path runs ANT strap, the five series rows and the buses between them, the RX bus,
+the shunt's row, VSS strap. Lateral current flows only in the two straps; everywhere else it
+crosses a bus. The densities below take the drawn widths and SKY130's thicknesses (met1 and met2
+0.36 um, met3 and met4 0.845 um, met5 1.26 um).
 
 ============================== ===================================== ========== ===============
-Segment                        Metal and width                       Current    Density
+Segment                        Metal and section                     Current    Density
 ============================== ===================================== ========== ===============
-ANT, RX and VSS spines         met3 + met4 + met5, 14 um             1.2 A      29 mA/um^2
-spines between devices         met3 + met4 + met5, 7.4 um            0.2 A      9 mA/um^2
-bus between two rows           met2 + met3, 3 um                     0.2 A      56 mA/um^2
-strip over a finger pair       met1, 0.26 um, 5 um long              4 to 5 mA  43 to 51 mA/um^2
+ANT and VSS straps, each side  met2 to met5 over 3 um, met5 over 12  0.6 A      24 mA/um^2
+bus between two rows           met2 + met3 across 235 um             1.2 A      4 mA/um^2
+strip of a series device       met1, 0.26 um, 5 um long              4.8 mA     51 mA/um^2
+strip of the shunt             met1, 0.26 um, 5 um long              8 mA       85 mA/um^2
 ============================== ===================================== ========== ===============
 
-The extraction carries the path's metal, contact and via resistance, so the zap figures of the
-extracted core include it.
+``make metal`` prints the wiring's resistance in the path (see "The netlist that the switch
+simulates"): 1.14 ohm at tt, 1.37 V at 1.2 A, against 1.46 ohm on the first drawing. Its node
+voltages put 0.11 ohm in the ANT strap, 0.16 ohm in each of the four buses between series rows,
+0.23 ohm in the RX bus and 0.18 ohm in the VSS strap. Within a bus nearly all of it lies between
+each finger's terminal and its strip: the extraction puts 39 to 117 ohm there, once for each
+finger and side. Wider metal cannot take that out; more contacts a finger or fewer, wider
+fingers would.
+
+The extraction with wire resistance joins two metal layers at one point for each connected via
+array. A bus whose vias fill one band along its whole length therefore conducts in its lowest
+layer only: the first column drawing, with such bands, read 5.04 ohm. The vias now stand in
+clusters of three columns with a gap, each cluster joining the layers where it stands.
 
 What the extraction carries
 ---------------------------
 
 The extracted netlist has the kit devices with drawn junction areas, every wire as resistors
-(about 43,000) and capacitors, and no inductance. The well junctions that the schematic draws
-as pw2dn and ps2dn diodes come out as linear capacitors: Magic counts 120 aF/um^2 for a p-well
-over its deep n-well and for a deep n-well over the substrate, with no voltage dependence and
-no diode. The kit's cards carried no forward current in ngspice either. From the sign-off run:
+and capacitors, and no inductance. The well junctions that the schematic draws as pw2dn and
+ps2dn diodes come out as linear capacitors: Magic counts 120 aF/um^2 for a p-well over its deep
+n-well and for a deep n-well over the substrate, with no voltage dependence and no diode. The
+kit's cards carried no forward current in ngspice either. Areas as Magic counts them, against
+the schematic's:
 
 .. list-table::
    :header-rows: 1
    :widths: 50 20 30
 
    * - Junction
-     - Extracted
+     - Drawn
      - Schematic diode
    * - p-well to ZDNW, each 2.5 mm series device
-     - 297 fF
+     - 1292 to 1328 um^2
      - pw2dn, 1375 um^2
-   * - p-well to ZDNW, top series device (its p-well is UPPER)
-     - 374 fF
+   * - p-well to ZDNW, 3 mm top series device
+     - 1704 um^2
      - pw2dn, 1650 um^2
-   * - ZDNW to VSS: both deep n-wells and the resistor n-well
-     - 3.23 pF
-     - ps2dn, 9600 um^2 (the stack's only)
+   * - ZDNW to VSS: the stack's deep n-well, the resistor n-well and the detector's deep n-well
+     - 22,640 um^2
+     - ps2dn, 12,600 um^2
    * - shunt p-well to its deep n-well
-     - 220 fF
+     - 827 um^2
      - pw2dn, 825 um^2
    * - shunt deep n-well to VSS
-     - 271 fF
+     - 1685 um^2
      - ps2dn, 1600 um^2
 
-The drawn p-wells are larger than the schematic's areas, since they hold the buses between
-rows, the gate collectors and the tap ring; ZDNW also carries the 160 x 46 um n-well under the
+The first drawing's p-wells were 1.8 times the schematic's, since they held the buses between
+its rows of fingers and a tap ring. ZDNW still carries the 160 x 46 um n-well under the
 resistors whose body the schematic puts on the deep n-well.
 
 Two more figures that the schematic does not have:
 
-- The strips and buses add 0.47 to 0.59 pF from drain to source across each series device, and
-  0.33 pF across the shunt (RX to VSS). The feed-forward MIMs were graded against the schematic's
-  wire estimates of 5 to 20 fF, so the TX-mode share of the off stack needs the extracted core.
+- The strips add 0.47 to 0.64 pF from drain to source across each series device, and 0.38 pF
+  across the shunt (RX to VSS): li and met1 strips 0.18 to 0.27 um apart along every finger,
+  about 0.16 fF for each um of facing edge. The feed-forward MIMs were graded against the
+  schematic's wire estimates of 5 to 20 fF, so the TX-mode share of the off stack needs the
+  extracted core.
 - Magic counts the MIM's met4 top-plate straps against the met3 plate too, and adds about 0.75%
   of each MIM's value between its plates. The straps cover only a band every 20 um for this
-  reason; a full met4 plate added 4%.
+  reason; a full met4 plate added 4%. A stacked MIM has full plates on all three layers, whose
+  extra capacitance lies between its own two nets.
 
 Results
 -------
 
-``core_rx_nf`` from ``signoff run signoff/rx_core.toml`` on the extracted layout (2026-12-21,
-with every inner net labelled, which moves the extraction's resistor network slightly: 0.73 dB
-at tt before), against the same bench run by ``signoff sim ... --schematic`` on a copy of that
-configuration whose schematic is ``ip/rx_core.spice``, estimates and well diodes included:
+``core_rx_nf`` from ``signoff run signoff/rx_core.toml`` on the extracted layout (2026-12-21),
+against the same bench on the first drawing and, through ``signoff sim ... --schematic`` on a
+copy of that configuration whose schematic is ``ip/rx_core.spice``, on the schematic:
 
-========== ================= ==================
-Corner     Extracted (dB)    Schematic (dB)
-========== ================= ==================
-tt         0.75              0.28
-ss_hot     0.96              0.40
-ss_cold    0.58              0.21
-ff_hot     0.94              0.38
-========== ================= ==================
+========== ================= =================== ==================
+Corner     Column (dB)       First drawing (dB)  Schematic (dB)
+========== ================= =================== ==================
+tt         1.05              0.75                0.28
+ss_hot     1.30              0.96                0.40
+ss_cold    0.83              0.58                0.21
+ff_hot     1.29              0.94                0.38
+========== ================= =================== ==================
 
-The row's limit is 1.6 dB, and the sign-off run passes. A run of the same bench at ss_hot that
-wrote every element's share (1.2 um gate tracks, 0.98 dB) put 80% of the output noise on the
-source, 4.7% on the wiring of the switch gates, about 5% on the wiring along the path and 2% on
-the kit resistors.
+The row's limit is 1.6 dB, and the sign-off run passes. The column's figure is higher than the
+first drawing's; the gate straps now run the length of a 235 um row from one end, which is the
+likely cause (not yet isolated).
+
+The antenna capacitance
+-----------------------
+
+``make capacitance`` runs the sp bench at tt on the sign-off configuration (schematic) and on
+``doc/extracted.toml`` (drawn core), each into a run folder of its own, and prints the
+effective capacitance at ANT of both and their difference, in RX and TX mode at 0.9 and 1.8
+GHz. The capacitance is Im(Y)/w of the admittance into ANT with TX and RX on 50 ohm, less the
+100 fF pad; the antenna spiral stays in, so only the difference between the two netlists is the
+layout's. ``CORNER=ss_hot make capacitance`` takes another corner. On 2026-12-21 at tt:
+
+======== ========= ================= ================= ==============
+Mode     GHz       Schematic (pF)    Drawn core (pF)   Added (pF)
+======== ========= ================= ================= ==============
+RX       0.9       -3.66             -2.18             +1.48
+RX       1.8       0.89              2.37              +1.48
+TX       0.9       -4.57             -3.87             +0.70
+TX       1.8       -0.03             0.66              +0.69
+======== ========= ================= ================= ==============
+
+The first drawing added 1.74 pF in RX mode and 0.83 pF in TX mode. Removing classes of Magic's
+capacitance from the drawn netlist one at a time gives the shares of what is left in RX mode
+at 1.8 GHz: the gate nets' capacitance to VSS 0.76 pF (the feed MIMs' plates, which the
+schematic has too, most of it), the off shunt's strips from RX to VSS 0.35 pF, ANT and the stack
+nodes to VSS 0.29 pF, the feed MIMs' top-plate nets to VSS 0.18 pF, and everything on ZDNW 0.07
+pF.
 
 The whole switch on the drawn core
 ----------------------------------
 
-``signoff sim doc/extracted.toml sp nf mode idd esd p1db det --corner tt,ss_hot,ss_cold,ff_hot
---samples 0`` ran every bench that a row reads on the whole switch with this core's extracted
-netlist (capacitance only, wire resistance left out), on 2026-12-21, with the circuit of this
-commit; the schematic column is the sign-off configuration's run of the same benches on the same
-day. Mismatch samples were not run on the drawn core. Worst over the four corners:
+``signoff sim doc/extracted.toml BENCH --corner C --samples 0`` ran every bench that a row reads
+on the whole switch with this core's extracted netlist (capacitance only, wire resistance left
+out), on 2026-12-21: sp, nf, mode and esd at the four corners, idd, det and p1db at tt. The
+schematic column is the sign-off configuration's run of the same benches with the circuit of the
+first drawing. Mismatch samples were not run on the drawn core. Worst over the corners run:
 
 ================================================ ======== ===================== ====================
-Row (bench)                                      Limit    Extracted core        Schematic
+Row (bench)                                      Limit    Drawn core            Schematic
 ================================================ ======== ===================== ====================
-RX noise figure at 1.8 GHz (nf)                  1.6 dB   0.67 dB, ss_hot       0.69 dB, ss_hot
-TX loss at 1.8 GHz (sp)                          1.5 dB   1.44 dB, ss_hot       1.10 dB, ss_hot
-ANT to RX isolation, TX mode (sp)                20 dB    49.0 dB, ss_hot       52.0 dB, ss_hot
-antenna return loss, 0.9 to 1.8 GHz (sp)         10 dB    4.18 dB, ss_hot       5.75 dB, ff_hot
-TX 1 dB compression at 0.9 GHz (p1db)            20 dBm   above 23.98 dBm       above 23.98 dBm
-whole-circuit loss after a select edge (mode)    2 dB     3.65 dB, ss_hot       1.62 dB, ss_hot
-zap: ANT peak (esd)                              6 V      6.71 V, ff_hot        7.15 V, ff_hot
-zap: largest terminal pair (esd)                 3.6 V    4.59 V, ff_hot        4.89 V, ff_hot
+RX noise figure at 1.8 GHz (nf)                  1.6 dB   0.65 dB, ss_hot       0.69 dB, ss_hot
+TX loss at 1.8 GHz (sp)                          1.5 dB   1.28 dB, ss_hot       1.10 dB, ss_hot
+ANT to RX isolation, TX mode (sp)                20 dB    50.2 dB, ss_hot       52.0 dB, ss_hot
+antenna return loss, 0.9 to 1.8 GHz (sp)         10 dB    4.66 dB, ss_hot       5.75 dB, ff_hot
+whole-circuit loss after a select edge (mode)    2 dB     3.26 dB, ss_hot       1.62 dB, ss_hot
+zap: ANT peak (esd)                              6 V      6.70 V, ff_hot        7.15 V, ff_hot
+zap: largest terminal pair (esd)                 3.6 V    4.60 V, ff_hot        4.89 V, ff_hot
 zap: well forward bias (esd)                     0.5 V    0.85 V, ss_cold       0.85 V, ss_cold
-zap: every RX device on (esd)                    10 ns    3.45 ns, ff_hot       3.31 ns, ss_hot
+zap: every RX device on (esd)                    10 ns    3.46 ns, ss_hot       3.31 ns, ss_hot
 hold time constant (esd)                         1 us     1.71 us, ff_hot       1.61 us, ff_hot
-detector threshold (det)                         6 V      0.77 V, tt            1.49 V, ss_cold
-detector margin at 20 dBm (det)                  0 V      -1.98 V, ss_cold      -1.39 V, tt
-supply current at tt (idd)                       1 uA     0.005 uA              0.003 uA
+supply current at tt (idd)                       1 uA     0.004 uA              0.003 uA
+DET_ROWS
 ================================================ ======== ===================== ====================
 
-The drawn core misses the two function rows, which the schematic meets: the mode bench's loss,
-all of it in RX mode at 1.8 GHz, is 2.86 dB at tt and 2.48 to 3.65 dB over the corners. The TX
-loss meets its row with 0.06 dB to spare. The layout adds about 1.6 pF at the antenna and RX node in
-RX mode; "The switch on the drawn RX core" in ``doc/design_notes.rst`` breaks it down and records
-the attempts. The zap figures lie within 0.45 V of the schematic's, but they leave out the
-wiring's 1.76 V at 1.2 A. The rows of ``signoff/riesel_guard.toml`` therefore stay on the
-schematic until the switch devices are drawn again.
-
-The det bench took about 29 minutes a run on the extracted core with four runs in parallel,
-against its 30 minute limit; its first attempt, with eight runs sharing the machine, stopped at
-that limit and was run again with the det bench alone.
+The drawn core still misses the two function rows, which the schematic meets: the mode bench's
+loss, all of it in RX mode at 1.8 GHz, is 2.54 dB at tt and 2.25 to 3.26 dB over the corners
+(2.48 to 3.65 dB on the first drawing). The zap figures leave out the wiring's 1.37 V at 1.2 A
+(``make metal``). The rows of ``signoff/riesel_guard.toml`` therefore stay on the schematic.
 
 What the first layouts showed
 -----------------------------
@@ -296,11 +339,11 @@ tracks (0.98 dB), and 2 um tracks to 0.95 dB.
 The netlist that the switch simulates
 -------------------------------------
 
-The rows of ``signoff/riesel_guard.toml`` are judged on the drawn core: its ``[[cell]]`` entry
-names ``build/layout/rx_core_extracted.spice``, which ``make layout`` writes from Magic's
-extraction with capacitance only. ``layout/extracted.py``
+``doc/extracted.toml`` judges the rows on the drawn core: its ``[[cell]]`` entry names
+``build/layout/rx_core_extracted.spice``, which ``make layout`` writes from Magic's extraction
+with capacitance only. ``layout/extracted.py``
 
-- merges each device's fingers into one instance with ``m`` (3,093 fingers become 41
+- merges each device's fingers into one instance with ``m`` (about 3,000 fingers become 41
   transistors), takes each finger's junction areas at the schematic's drain and source, and
   fails when a device's drawn width differs from the schematic's by more than 1%;
 - keeps resistor segments as drawn, between nets that end in ``_joint1``, ``_joint2`` and so on;
@@ -312,21 +355,33 @@ extraction with capacitance only. ``layout/extracted.py``
   Magic counted between their two nets (its 120 aF/um^2), in place of Magic's linear
   capacitance. The kit's cards give 382 aF/um^2 for a p-well over deep n-well and 77 aF/um^2 for
   a deep n-well over the substrate at zero bias, so the diodes carry more capacitance than Magic
-  counts for the p-wells; the drawn p-wells are 1.5 to 1.8 times the schematic's estimates.
-- keeps every other capacitance: 981 wiring capacitors, 10.7 pF in all.
+  counts for the p-wells.
+- keeps every other capacitance as wiring capacitors.
 
 Wire resistance is left out. Magic's extraction with resistance has 63,000 resistors and
 3,000 finger transistors; an operating point of it with 1.2 A into ANT did not converge in 30
 minutes, and the transient benches would take hours a run. ``make metal`` measures what that
 leaves out: it forces 1.2 A into ANT of both extractions of the same layout, with every
 transistor as a resistor of 1 kohm um over its width, and prints the difference. On this layout
-at tt the wiring adds 1.76 V at 1.2 A, 1.46 ohm, to the zap path; the zap figures of the switch
-leave it out. The core's noise row in ``signoff/rx_core.toml`` still runs on the extraction with
+at tt the wiring adds 1.37 V at 1.2 A, 1.14 ohm, to the zap path (1.46 ohm on the first
+drawing); the zap figures of the switch leave it out. The core's noise row in ``signoff/rx_core.toml`` still runs on the extraction with
 resistance.
+
+signoff's own ``layout`` key in a copy of the sign-off configuration (``[[cell]]`` rx_core with
+``layout`` and ``parasitics = "c"``) runs the sp bench on Magic's flat extraction: about 3,000
+finger transistors named X0, X1 and so on, and the well junctions as Magic's linear 120 aF/um^2.
+It gave 1.38 pF added in RX mode at tt, against 1.48 pF with the kit's diodes. It carries
+neither the kit's well diodes nor the schematic's instance names that the benches probe and that
+``benches/wells.inc`` sets, so ``layout/extracted.py``'s netlist stays the one to judge the rows
+on, through the ``netlist`` key.
 
 What is not done
 ----------------
 
+- The drawn core adds 1.48 pF at ANT in RX mode and 1.14 ohm to the zap path, against 0.3 pF
+  and 0.3 ohm meant (third review, W2). The shares above say where each lies.
+- The detector row and the MIM shelves are still placed by the script's general placer and
+  joined by its routing channel; only the switch devices are drawn by hand.
 - Density and antenna rules were not run.
 - The whole switch simulates the core without wire resistance (see above).
 - The pads and the connections to the TX arm are not drawn; the ports are labelled where the
