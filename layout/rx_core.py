@@ -790,7 +790,7 @@ def mim_rows(layout, y, width, mims, blocked, targets, first):
     """MIMs in shelves from height y; each plate's met5 riser comes down to y = 0 and on into
     the channel, clear of the stack's met3 risers at x = blocked. MIMs on a net of first take
     the lowest shelves; each riser lands as near its net's target x as it may."""
-    used, pins, rows = [], [], []
+    used, pins, rows, placed = [], [], [], []
     mims = pair_mims(mims)
 
     def footprint(device):
@@ -823,6 +823,9 @@ def mim_rows(layout, y, width, mims, blocked, targets, first):
                 raise ValueError(f"{device.name}: no room for its riser")
             chosen.append(min(free, key=lambda c: abs(c - targets.get(net, c))))
         used += chosen
+        placed.append((device, x0, y0, chosen))
+    # Draw once every riser has its place
+    for device, x0, y0, chosen in placed:
         draw = stacked_mim if isinstance(device, Stacked) else mim
         draw(layout, x0, y0, device.size("w"), device.size("l"), chosen[0], chosen[1])
         for pin_x, net in zip(chosen, device.nets):
@@ -856,8 +859,16 @@ def build(paths):
     for x, net in stacked["pins"] + row_pins:
         targets.setdefault(net, []).append(x)
     targets = {net: sum(side_x) / len(side_x) for net, side_x in targets.items()}
-    mim_pins = mim_rows(upper, row_top + 6.0, width, mims, [x for x, _ in stacked["pins"]],
-                        targets, gates)
+    # Widen the shelves until every MIM's risers find room between the others
+    for extra in range(0, 200, 10):
+        try:
+            mim_pins = mim_rows(upper, row_top + 6.0, width + extra, mims,
+                                [x for x, _ in stacked["pins"]], targets, gates)
+            break
+        except ValueError as error:
+            print(f"layout: {error} at {width + extra:.0f} um, widening", flush=True)
+    else:
+        raise ValueError("no shelf width up to 200 um more gives every MIM's risers room")
     plan = plan_channel(stacked["pins"], row_pins, mim_pins, {net: GATE_TRACK for net in gates})
     y_channel = stacked["pin_y"]
     draw_channel(layout, plan, y_channel, stacked["pins"], row_pins, mim_pins, set(ports),
