@@ -260,3 +260,16 @@ def test_nfet_on_its_deep_well_net():
     pwell_parts = rx_core.classify(devices, pwells, dnwells)[1]
     log(f"p-well parts on VDD: {[d.name for d in pwell_parts['VDD']['VDD']]}")
     assert [d.name for d in pwell_parts["VDD"]["VDD"]] == ["xd.xdl"]
+
+
+def test_mim_rows_draw_nothing_when_a_riser_finds_no_room():
+    devices, pwells, dnwells = netlist.flatten(netlist.read(CORE))
+    mims = rx_core.classify(devices, pwells, dnwells)[-1]
+    layout = rx_core.Layout("shelves")
+    blocked = [0.5 * k for k in range(200)]
+    with pytest.raises(ValueError, match="no room for its riser"):
+        rx_core.mim_rows(layout, 0.0, 40.0, mims, blocked, {}, set())
+    assert not layout.cell.polygons
+    pins = rx_core.mim_rows(layout, 0.0, 40.0, mims, [], {}, set())
+    log(f"MIM pins: {pins}")
+    assert sorted(net for _, net in pins) == ["ANT", "xd.k1"]
