@@ -313,7 +313,9 @@ zap: well forward bias (esd)                     0.5 V    0.85 V, ss_cold       
 zap: every RX device on (esd)                    10 ns    3.46 ns, ss_hot       3.31 ns, ss_hot
 hold time constant (esd)                         1 us     1.71 us, ff_hot       1.61 us, ff_hot
 supply current at tt (idd)                       1 uA     0.004 uA              0.003 uA
-DET_ROWS
+TX 1 dB compression at 0.9 GHz (p1db), tt       20 dBm   above 23.98 dBm       above 23.98 dBm
+detector threshold (det), tt                     6 V      0.60 V                1.49 V, ss_cold
+detector margin at 20 dBm (det), tt              0 V      -2.03 V               -1.39 V, tt
 ================================================ ======== ===================== ====================
 
 The drawn core still misses the two function rows, which the schematic meets: the mode bench's
