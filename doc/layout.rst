@@ -260,9 +260,10 @@ ss_cold    0.83              0.58                0.21
 ff_hot     1.29              0.94                0.38
 ========== ================= =================== ==================
 
-The row's limit is 1.6 dB, and the sign-off run passes. The column's figure is higher than the
-first drawing's; the gate straps now run the length of a 235 um row from one end, which is the
-likely cause (not yet isolated).
+The row's limit is 1.6 dB, and the sign-off run passes. The gate nets' channel tracks are 0.6 um
+wide: 2 um tracks gave 0.77 to 1.22 dB but added 0.034 pF at ANT. The rest of the rise over the
+first drawing comes with the gate straps, which now run the length of a 235 um row from one end
+(not isolated further).
 
 The antenna capacitance
 -----------------------

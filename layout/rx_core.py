@@ -5,10 +5,11 @@
     python3 layout/rx_core.py [--netlist ip/rx_core.spice ip/detector.spice]
                               [--out build/layout/rx_core.gds] [--png doc/rx_core_layout.png]
 
-Floor plan, bottom to top: the switch stacks in a row (ANT, five series devices, RX, the shunt,
-VSS), each device a p-well of its own in its stack's deep n-well; a routing channel; a row of
-resistors and detector devices in their wells; rows of MIMs. Every device brings its pins to the
-channel, which joins them on one met2 track a net.
+Floor plan, bottom to top: the switch column (VSS strap, the shunt's row, the five series rows
+from RX up to ANT, ANT strap), each row a p-well of its own in its block's deep n-well, each bus
+between two rows the node they share; a routing channel; a row of resistors and detector devices
+in their wells; shelves of MIMs. Every device brings its pins to the channel, which joins them on
+one met2 track a net.
 """
 
 import argparse
