@@ -112,7 +112,8 @@ LANDING = 0.8       # strip length under a bus, for its via1
 TAP_GAP = 0.5       # body tap to diffusion, room for both implants
 ROW_SPACE = 2.2     # row to row in one deep n-well: gate bar, n-well, landing
 WELL_TOP = 2.4      # diffusion to the deep n-well's top edge, above the gate bar
-STRAP = 12.0        # met5 of the ANT and VSS straps beyond their bus
+STRAP = 24.0        # met5 of the VSS strap beyond its bus
+ANT_STRAP = 6.0     # the same for ANT, narrower: its metal over the substrate loads ANT
 RISER = 1.0         # riser pitch in the margins
 SEGMENT_FINGERS = 56  # fingers between two body taps: 25 um, every diffusion within 15 um of one
 
@@ -285,7 +286,7 @@ def column(layout, wells):
         y += WELL_TOP - ROW_SPACE + WELL_SPACE + WELL_EDGE + 0.05
     top_row = devices[0]
     yb_top = ya[top_row["name"]] + top_row["finger"]
-    pin_y = yb_top + STRAP + 1.5
+    pin_y = yb_top + ANT_STRAP + 1.5
     # Draw the rows
     drawn = []
     for k, device in enumerate(devices):
@@ -300,8 +301,8 @@ def column(layout, wells):
     ant = (first["x0"] - 0.2, first["x1"] + 0.2)
     bus(layout, *ant, first["yb"] - LANDING, first["yb"] + ROW_SPACE,
         ("met2", "met3", "met4", "met5"))
-    layout.rect("met5", *ant[:1], first["yb"] - LANDING, ant[1], first["yb"] + STRAP)
-    labels.append(("met5", devices[0]["drain"], centre, first["yb"] + STRAP / 2))
+    layout.rect("met5", *ant[:1], first["yb"] - LANDING, ant[1], first["yb"] + ANT_STRAP)
+    labels.append(("met5", devices[0]["drain"], centre, first["yb"] + ANT_STRAP / 2))
     layout.rect("met3", centre - 0.3, first["yb"], centre + 0.3, pin_y + 0.3)
     pins.append((centre, devices[0]["drain"], "met3"))
     for k in range(len(devices) - 1):
@@ -568,7 +569,7 @@ def island(layout, x0, y0, parts, implant="psdm"):
 
 # Routing channel: one met2 track a net; met3 risers from the stack below, met1 from above
 
-WIDE = {"ANT": 2.0, "RX": 2.0, "VSS": 2.0}
+WIDE = {"VSS": 2.0}
 GATE_TRACK = 0.6    # the switch gates' tracks, narrow: each adds to its gate's load
 TRACK = 0.6
 TRACK_SPACE = 0.6
