@@ -176,16 +176,17 @@ crosses a bus. The densities below take the drawn widths and SKY130's thicknesse
 ============================== ===================================== ========== ===============
 Segment                        Metal and section                     Current    Density
 ============================== ===================================== ========== ===============
-ANT and VSS straps, each side  met2 to met5 over 3 um, met5 over 12  0.6 A      24 mA/um^2
+ANT strap, each side           met2 to met5 over 3 um, met5 over 6   0.6 A      34 mA/um^2
+VSS strap, each side           met2 to met5 over 3 um, met5 over 24  0.6 A      15 mA/um^2
 bus between two rows           met2 + met3 across 235 um             1.2 A      4 mA/um^2
 strip of a series device       met1, 0.26 um, 5 um long              4.8 mA     51 mA/um^2
 strip of the shunt             met1, 0.26 um, 5 um long              8 mA       85 mA/um^2
 ============================== ===================================== ========== ===============
 
 ``make metal`` prints the wiring's resistance in the path (see "The netlist that the switch
-simulates"): 1.14 ohm at tt, 1.37 V at 1.2 A, against 1.46 ohm on the first drawing. Its node
-voltages put 0.11 ohm in the ANT strap, 0.16 ohm in each of the four buses between series rows,
-0.23 ohm in the RX bus and 0.18 ohm in the VSS strap. Within a bus nearly all of it lies between
+simulates"): 1.15 ohm at tt, 1.38 V at 1.2 A, against 1.46 ohm on the first drawing. Its node
+voltages put 0.15 ohm in the ANT strap, 0.14 to 0.15 ohm in each of the four buses between series
+rows, 0.23 ohm in the RX bus and 0.17 ohm in the VSS strap. Within a bus nearly all of it lies between
 each finger's terminal and its strip: the extraction puts 39 to 117 ohm there, once for each
 finger and side. Wider metal cannot take that out; more contacts a finger or fewer, wider
 fingers would.
@@ -254,10 +255,10 @@ copy of that configuration whose schematic is ``ip/rx_core.spice``, on the schem
 ========== ================= =================== ==================
 Corner     Column (dB)       First drawing (dB)  Schematic (dB)
 ========== ================= =================== ==================
-tt         1.05              0.75                0.28
-ss_hot     1.30              0.96                0.40
+tt         1.06              0.75                0.28
+ss_hot     1.31              0.96                0.40
 ss_cold    0.83              0.58                0.21
-ff_hot     1.29              0.94                0.38
+ff_hot     1.30              0.94                0.38
 ========== ================= =================== ==================
 
 The row's limit is 1.6 dB, and the sign-off run passes. The gate nets' channel tracks are 0.6 um
@@ -278,15 +279,15 @@ layout's. ``CORNER=ss_hot make capacitance`` takes another corner. On 2026-12-21
 ======== ========= ================= ================= ==============
 Mode     GHz       Schematic (pF)    Drawn core (pF)   Added (pF)
 ======== ========= ================= ================= ==============
-RX       0.9       -3.66             -2.18             +1.48
-RX       1.8       0.89              2.37              +1.48
-TX       0.9       -4.57             -3.87             +0.70
-TX       1.8       -0.03             0.66              +0.69
+RX       0.9       -3.66             -2.22             +1.44
+RX       1.8       0.89              2.33              +1.44
+TX       0.9       -4.57             -3.91             +0.65
+TX       1.8       -0.03             0.62              +0.65
 ======== ========= ================= ================= ==============
 
 The first drawing added 1.74 pF in RX mode and 0.83 pF in TX mode. Removing classes of Magic's
-capacitance from the drawn netlist one at a time gives the shares of what is left in RX mode
-at 1.8 GHz: the gate nets' capacitance to VSS 0.76 pF (the feed MIMs' plates, which the
+capacitance from the drawn netlist one at a time gives the shares of what was left in RX mode
+at 1.8 GHz with 1.48 pF added (before the ANT strap and the ANT and RX tracks were narrowed): the gate nets' capacitance to VSS 0.76 pF (the feed MIMs' plates, which the
 schematic has too, most of it), the off shunt's strips from RX to VSS 0.35 pF, ANT and the stack
 nodes to VSS 0.29 pF, the feed MIMs' top-plate nets to VSS 0.18 pF, and everything on ZDNW 0.07
 pF.
@@ -304,14 +305,14 @@ first drawing. Mismatch samples were not run on the drawn core. Worst over the c
 Row (bench)                                      Limit    Drawn core            Schematic
 ================================================ ======== ===================== ====================
 RX noise figure at 1.8 GHz (nf)                  1.6 dB   0.65 dB, ss_hot       0.69 dB, ss_hot
-TX loss at 1.8 GHz (sp)                          1.5 dB   1.28 dB, ss_hot       1.10 dB, ss_hot
-ANT to RX isolation, TX mode (sp)                20 dB    50.2 dB, ss_hot       52.0 dB, ss_hot
-antenna return loss, 0.9 to 1.8 GHz (sp)         10 dB    4.66 dB, ss_hot       5.75 dB, ff_hot
-whole-circuit loss after a select edge (mode)    2 dB     3.26 dB, ss_hot       1.62 dB, ss_hot
+TX loss at 1.8 GHz (sp)                          1.5 dB   1.34 dB, ss_hot       1.10 dB, ss_hot
+ANT to RX isolation, TX mode (sp)                20 dB    50.0 dB, ss_hot       52.0 dB, ss_hot
+antenna return loss, 0.9 to 1.8 GHz (sp)         10 dB    4.83 dB, ss_hot       5.75 dB, ff_hot
+whole-circuit loss after a select edge (mode)    2 dB     3.21 dB, ss_hot       1.62 dB, ss_hot
 zap: ANT peak (esd)                              6 V      6.70 V, ff_hot        7.15 V, ff_hot
 zap: largest terminal pair (esd)                 3.6 V    4.60 V, ff_hot        4.89 V, ff_hot
 zap: well forward bias (esd)                     0.5 V    0.85 V, ss_cold       0.85 V, ss_cold
-zap: every RX device on (esd)                    10 ns    3.46 ns, ss_hot       3.31 ns, ss_hot
+zap: every RX device on (esd)                    10 ns    3.45 ns, ss_hot       3.31 ns, ss_hot
 hold time constant (esd)                         1 us     1.71 us, ff_hot       1.61 us, ff_hot
 supply current at tt (idd)                       1 uA     0.004 uA              0.003 uA
 TX 1 dB compression at 0.9 GHz (p1db), tt       20 dBm   above 23.98 dBm       above 23.98 dBm
@@ -320,9 +321,9 @@ detector margin at 20 dBm (det), tt              0 V      -2.03 V               
 ================================================ ======== ===================== ====================
 
 The drawn core still misses the two function rows, which the schematic meets: the mode bench's
-loss, all of it in RX mode at 1.8 GHz, is 2.54 dB at tt and 2.25 to 3.26 dB over the corners
-(2.48 to 3.65 dB on the first drawing). The zap figures leave out the wiring's 1.37 V at 1.2 A
-(``make metal``). The rows of ``signoff/riesel_guard.toml`` therefore stay on the schematic.
+loss, all of it in RX mode at 1.8 GHz, is 2.50 dB at tt and 2.21 to 3.21 dB over the corners
+(2.48 to 3.65 dB on the first drawing). The zap figures leave out the wiring's 1.38 V at 1.2 A
+(``make metal``). The RX noise figure was run at ss_hot only, its worst corner before. The rows of ``signoff/riesel_guard.toml`` therefore stay on the schematic.
 
 What the first layouts showed
 -----------------------------
@@ -366,14 +367,15 @@ Wire resistance is left out. Magic's extraction with resistance has 63,000 resis
 minutes, and the transient benches would take hours a run. ``make metal`` measures what that
 leaves out: it forces 1.2 A into ANT of both extractions of the same layout, with every
 transistor as a resistor of 1 kohm um over its width, and prints the difference. On this layout
-at tt the wiring adds 1.37 V at 1.2 A, 1.14 ohm, to the zap path (1.46 ohm on the first
+at tt the wiring adds 1.38 V at 1.2 A, 1.15 ohm, to the zap path (1.46 ohm on the first
 drawing); the zap figures of the switch leave it out. The core's noise row in ``signoff/rx_core.toml`` still runs on the extraction with
 resistance.
 
 signoff's own ``layout`` key in a copy of the sign-off configuration (``[[cell]]`` rx_core with
 ``layout`` and ``parasitics = "c"``) runs the sp bench on Magic's flat extraction: about 3,000
 finger transistors named X0, X1 and so on, and the well junctions as Magic's linear 120 aF/um^2.
-It gave 1.38 pF added in RX mode at tt, against 1.48 pF with the kit's diodes. It carries
+It gave 1.38 pF added in RX mode at tt, against 1.48 pF with the kit's diodes on the same
+drawing. It carries
 neither the kit's well diodes nor the schematic's instance names that the benches probe and that
 ``benches/wells.inc`` sets, so ``layout/extracted.py``'s netlist stays the one to judge the rows
 on, through the ``netlist`` key.
@@ -381,7 +383,7 @@ on, through the ``netlist`` key.
 What is not done
 ----------------
 
-- The drawn core adds 1.48 pF at ANT in RX mode and 1.14 ohm to the zap path, against 0.3 pF
+- The drawn core adds 1.44 pF at ANT in RX mode and 1.15 ohm to the zap path, against 0.3 pF
   and 0.3 ohm meant (third review, W2). The shares above say where each lies.
 - The detector row and the MIM shelves are still placed by the script's general placer and
   joined by its routing channel; only the switch devices are drawn by hand.
