@@ -185,11 +185,11 @@ strip of the shunt             met1, 0.26 um, 5 um long              8 mA       
 
 ``make metal`` prints the wiring's resistance in the path (see "The netlist that the switch
 simulates"): 1.15 ohm at tt, 1.38 V at 1.2 A, against 1.46 ohm on the first drawing. Its node
-voltages put 0.15 ohm in the ANT strap, 0.14 to 0.15 ohm in each of the four buses between series
-rows, 0.23 ohm in the RX bus and 0.17 ohm in the VSS strap. Within a bus nearly all of it lies between
-each finger's terminal and its strip: the extraction puts 39 to 117 ohm there, once for each
-finger and side. Wider metal cannot take that out; more contacts a finger or fewer, wider
-fingers would.
+voltages put 0.15 ohm in the ANT strap, 0.14 to 0.15 ohm in each of the four buses between
+series rows, 0.23 ohm in the RX bus and 0.17 ohm in the VSS strap. Within a bus nearly all of it
+lies between each finger's terminal and its strip: the extraction puts 39 to 117 ohm there, once
+for each finger and side. Wider metal cannot take that out; more contacts a finger or fewer,
+wider fingers would.
 
 The extraction with wire resistance joins two metal layers at one point for each connected via
 array. A bus whose vias fill one band along its whole length therefore conducts in its lowest
@@ -286,11 +286,11 @@ TX       1.8       -0.03             0.62              +0.65
 ======== ========= ================= ================= ==============
 
 The first drawing added 1.74 pF in RX mode and 0.83 pF in TX mode. Removing classes of Magic's
-capacitance from the drawn netlist one at a time gives the shares of what was left in RX mode
-at 1.8 GHz with 1.48 pF added (before the ANT strap and the ANT and RX tracks were narrowed): the gate nets' capacitance to VSS 0.76 pF (the feed MIMs' plates, which the
-schematic has too, most of it), the off shunt's strips from RX to VSS 0.35 pF, ANT and the stack
-nodes to VSS 0.29 pF, the feed MIMs' top-plate nets to VSS 0.18 pF, and everything on ZDNW 0.07
-pF.
+capacitance from the drawn netlist one at a time gives the shares of what was left in RX mode at
+1.8 GHz with 1.48 pF added (before the ANT strap and the ANT and RX tracks were narrowed): the
+gate nets' capacitance to VSS 0.76 pF (the feed MIMs' plates, which the schematic has too, most
+of it), the off shunt's strips from RX to VSS 0.35 pF, ANT and the stack nodes to VSS 0.29 pF,
+the feed MIMs' top-plate nets to VSS 0.18 pF, and everything on ZDNW 0.07 pF.
 
 The whole switch on the drawn core
 ----------------------------------
@@ -363,14 +363,14 @@ with capacitance only. ``layout/extracted.py``
   counts for the p-wells.
 - keeps every other capacitance as wiring capacitors.
 
-Wire resistance is left out. Magic's extraction with resistance has 63,000 resistors and
-3,000 finger transistors; an operating point of it with 1.2 A into ANT did not converge in 30
-minutes, and the transient benches would take hours a run. ``make metal`` measures what that
-leaves out: it forces 1.2 A into ANT of both extractions of the same layout, with every
-transistor as a resistor of 1 kohm um over its width, and prints the difference. On this layout
-at tt the wiring adds 1.38 V at 1.2 A, 1.15 ohm, to the zap path (1.46 ohm on the first
-drawing); the zap figures of the switch leave it out. The core's noise row in ``signoff/rx_core.toml`` still runs on the extraction with
-resistance.
+Wire resistance is left out. Magic's extraction with resistance has 63,000 resistors and 3,000
+finger transistors; an operating point of it with 1.2 A into ANT did not converge in 30 minutes,
+and the transient benches would take hours a run. ``make metal`` measures what that leaves out:
+it forces 1.2 A into ANT of both extractions of the same layout, with every transistor as a
+resistor of 1 kohm um over its width, and prints the difference. On this layout at tt the wiring
+adds 1.38 V at 1.2 A, 1.15 ohm, to the zap path (1.46 ohm on the first drawing); the zap figures
+of the switch leave it out. The core's noise row in ``signoff/rx_core.toml`` still runs on the
+extraction with resistance.
 
 signoff's own ``layout`` key in a copy of the sign-off configuration (``[[cell]]`` rx_core with
 ``layout`` and ``parasitics = "c"``) runs the sp bench on Magic's flat extraction: about 3,000
