@@ -30,7 +30,8 @@ def reflection(run, frequency):
     """S11 at one frequency from the ANT-excited run: twice v(ant) less one."""
     grid = [float(f.real) for f in run.scale]
     if not grid[0] <= frequency <= grid[-1]:
-        raise raw.RawError(f"{frequency:g} Hz lies outside the run's {grid[0]:g} to {grid[-1]:g} Hz")
+        raise raw.RawError(f"{frequency:g} Hz lies outside the run's {grid[0]:g} to "
+                           f"{grid[-1]:g} Hz")
     voltage = run["v(ant)"]
     # Interpolate between the two nearest points
     k = max(i for i, f in enumerate(grid) if f <= frequency)
