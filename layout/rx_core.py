@@ -267,8 +267,8 @@ def column(layout, wells):
 
     Each device is a dict with nets drain, gate, source, body, well and sizes finger, l,
     fingers. Gates, bodies, stack nodes and well rings rise on the right, near the feeds'
-    resistors and MIMs; every riser reaches the pin line in met3. Returns the pins (x, net), the pin line's y, the
-    port labels and the box.
+    resistors and MIMs; every riser reaches the pin line in met3. Returns the pins (x, net),
+    the pin line's y, the port labels and the box.
     """
     devices = [device for well in wells for device in well]
     for k in range(len(devices) - 1):
