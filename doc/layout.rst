@@ -323,8 +323,7 @@ detector margin at 20 dBm (det), tt              0 V      -2.03 V               
 The drawn core still misses the two function rows, which the schematic meets: the mode bench's
 loss, all of it in RX mode at 1.8 GHz, is 2.50 dB at tt and 2.21 to 3.21 dB over the corners
 (2.48 to 3.65 dB on the first drawing). The zap figures leave out the wiring's 1.38 V at 1.2 A
-(``make metal``). The RX noise figure was run at ss_hot only, its worst corner before. The rows
-of ``signoff/riesel_guard.toml`` therefore stay on the schematic.
+(``make metal``). The rows of ``signoff/riesel_guard.toml`` therefore stay on the schematic.
 
 What the first layouts showed
 -----------------------------
