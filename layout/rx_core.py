@@ -5,10 +5,11 @@
     python3 layout/rx_core.py [--netlist ip/rx_core.spice ip/detector.spice]
                               [--out build/layout/rx_core.gds] [--png doc/rx_core_layout.png]
 
-Floor plan, bottom to top: the switch stacks in a row (ANT, five series devices, RX, the shunt,
-VSS), each device a p-well of its own in its stack's deep n-well; a routing channel; a row of
-resistors and detector devices in their wells; rows of MIMs. Every device brings its pins to the
-channel, which joins them on one met2 track a net.
+Floor plan, bottom to top: the switch column (VSS strap, the shunt's row, the five series rows
+from RX up to ANT, ANT strap), each row a p-well of its own in its block's deep n-well, each bus
+between two rows the node they share; a routing channel; a row of resistors and detector devices
+in their wells; shelves of MIMs. Every device brings its pins to the channel, which joins them on
+one met2 track a net.
 """
 
 import argparse
@@ -27,7 +28,7 @@ LAYER = {
     "polyres": (66, 13), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
     "met4": (71, 20), "via4": (71, 44), "met5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20),
-    "npc": (95, 20), "rpm": (86, 20), "capm": (89, 44),
+    "npc": (95, 20), "rpm": (86, 20), "capm": (89, 44), "capm2": (97, 44),
 }
 PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16),
        "met5": (72, 16)}
@@ -100,14 +101,21 @@ class Layout:
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=kind))
 
 
-# Switch device: rows of fingers with shared diffusion, buses between rows
+# Switch column: each device one row of fingers, the rows stacked so that the bus between two
+# rows is the node they share. The zap current crosses each bus on its short side and runs
+# along metal only in the ANT and VSS straps.
 
 STRIP = 0.29        # source or drain strip between gates, as the schematic's ad and as assume
-TAP = 0.41          # p-tap ring width
-GAP = 0.6           # tap ring to diffusion
-BUS = 3.0           # drain or source bus between two rows
-BAR = (0.3, 0.8)    # gate bar, from the diffusion edge
-COLLECTOR = 0.6     # met1 gate collector at each end of the bars
+TAP = 0.41          # p-tap width
+BAR = (0.3, 0.8)    # gate bar of the detector's nfets, from the diffusion edge
+LANDING = 0.8       # strip length under a bus, for its via1
+TAP_GAP = 0.5       # body tap to diffusion, room for both implants
+ROW_SPACE = 2.2     # row to row in one deep n-well: gate bar, n-well, landing
+WELL_TOP = 2.4      # diffusion to the deep n-well's top edge, above the gate bar
+STRAP = 24.0        # met5 of the VSS strap beyond its bus
+ANT_STRAP = 6.0     # the same for ANT, narrower: its metal over the substrate loads ANT
+RISER = 1.0         # riser pitch in the margins
+SEGMENT_FINGERS = 56  # fingers between two body taps: 25 um, every diffusion within 15 um of one
 
 
 def tap_ring(layout, x0, y0, x1, y1, implant="psdm", width=TAP):
@@ -125,86 +133,86 @@ def tap_ring(layout, x0, y0, x1, y1, implant="psdm", width=TAP):
         layout.cuts("licon", *a, margin=inset)
 
 
-def gate_bar(layout, x0, x1, y0, y1, right, left=None):
-    """Poly bar over a row's gate ends, contacted in li along its length, met1 at the collectors
-    (one at each end where left is given, which quarters the bar's resistance)."""
-    xa = left[0] if left else x0
-    layout.rect("poly", xa - (0.1 if left else 0.0), y0, right[1] + 0.1, y1)
+def gate_bar(layout, x0, x1, y0, y1, right):
+    """Poly bar over a row's gate ends, contacted in li along its length, met1 at its end."""
+    layout.rect("poly", x0, y0, right[1] + 0.1, y1)
     centre_y = (y0 + y1) / 2
-    layout.cuts("licon", xa + 0.05, centre_y - 0.085, right[1] - 0.05, centre_y + 0.085)
-    layout.rect("npc", xa - 0.05, centre_y - 0.185, right[1] + 0.05, centre_y + 0.185)
-    layout.rect("li", xa - 0.05, centre_y - 0.205, right[1] + 0.05, centre_y + 0.205)
-    for collector in (right, left) if left else (right,):
-        layout.cuts("mcon", collector[0], centre_y - 0.085, collector[1], centre_y + 0.085)
+    layout.cuts("licon", x0 + 0.05, centre_y - 0.085, right[1] - 0.05, centre_y + 0.085)
+    layout.rect("npc", x0 - 0.05, centre_y - 0.185, right[1] + 0.05, centre_y + 0.185)
+    layout.rect("li", x0 - 0.05, centre_y - 0.205, right[1] + 0.05, centre_y + 0.205)
+    layout.cuts("mcon", right[0], centre_y - 0.085, right[1], centre_y + 0.085)
 
 
-def switch(layout, x0, y0, finger, length, fingers, per_row, left, right):
-    """A switch device in its p-well from (x0, y0): tap ring, rows, buses to x = left and right.
+def tap_column(layout, x0, y0, x1, y1):
+    """A p-tap column in li with contacts."""
+    layout.rect("tap", x0, y0, x1, y1)
+    layout.rect("li", x0, y0, x1, y1)
+    layout.rect("psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    layout.cuts("licon", x0, y0 + 0.1, x1, y1 - 0.1, margin=0.12)
 
-    Rows alternate: even rows have drains up, odd rows drains down, so each bus serves two rows.
-    Returns the device's box, gate collector and body tap positions.
+
+def switch_row(layout, x0, ya, finger, length, fingers):
+    """One row of fingers from (x0, ya), drains up, gate bar above the drains.
+
+    The row is cut into segments of at most SEGMENT_FINGERS with a body tap between each two,
+    so that no diffusion lies 15 um or more from a tap (LU.2.1). Drain strips end in a via1
+    landing at the row's top, under the bus above; source strips reach down into the bus
+    below. The gate bar's met1 strap runs the whole row. Returns the diffusion's right end,
+    the gate strap's end, the body tap's stub point and the p-well box.
     """
     pitch = length + STRIP
-    rows = math.ceil(fingers / per_row)
-    counts = [per_row] * (rows - 1) + [fingers - per_row * (rows - 1)]
-    diffusion_x0 = x0 + TAP + GAP + COLLECTOR + 0.6
-    diffusion_x1 = diffusion_x0 + per_row * pitch + STRIP
-    collector = (diffusion_x1 + 0.6, diffusion_x1 + 0.6 + COLLECTOR)
-    left_collector = (diffusion_x0 - 0.6 - COLLECTOR, diffusion_x0 - 0.6)
-    x1 = collector[1] + GAP + TAP
-    row_y = y0 + TAP + 0.3 + BUS
-    regions, row_edges = [(y0 + TAP + 0.3, row_y)], []
-    for r in range(rows):
-        row_edges.append((row_y, row_y + finger))
-        regions.append((row_y + finger, row_y + finger + BUS))
-        row_y += finger + BUS
-    y1 = regions[-1][1] + 0.3 + TAP
-    tap_ring(layout, x0, y0, x1, y1)
-    layout.rect("nsdm", diffusion_x0 - 0.125, row_edges[0][0] - 0.125, diffusion_x1 + 0.125,
-                row_edges[-1][1] + 0.125)
-    # Rows: diffusion, gates, strips with contacts
-    for r, ((ya, yb), count) in enumerate(zip(row_edges, counts)):
-        layout.rect("diff", diffusion_x0, ya, diffusion_x0 + count * pitch + STRIP, yb)
-        up = r % 2 == 0
-        for j in range(count):
-            gate_x = diffusion_x0 + STRIP + j * pitch
-            layout.rect("poly", gate_x, ya - (0.13 if up else BAR[0]), gate_x + length,
-                        yb + (BAR[0] if up else 0.13))
-        for i in range(count + 1):
-            strip_x = diffusion_x0 + i * pitch
-            layout.cuts("licon", strip_x + 0.06, ya + 0.06, strip_x + STRIP - 0.06, yb - 0.06)
-            layout.rect("li", strip_x + 0.06, ya, strip_x + STRIP - 0.06, yb)
-            layout.cuts("mcon", strip_x + 0.06, ya + 0.06, strip_x + STRIP - 0.06, yb - 0.06)
-        edge = yb if up else ya
-        bar = (edge + BAR[0], edge + BAR[1]) if up else (edge - BAR[1], edge - BAR[0])
-        last_gate = diffusion_x0 + STRIP + (count - 1) * pitch + length
-        gate_bar(layout, diffusion_x0 + STRIP, last_gate, *bar, collector, left_collector)
-    # Strips in met1 over their row and into the bus of their kind only, so that drain and
-    # source strips face each other along the fingers and nowhere else
-    for r, ((ya, yb), count) in enumerate(zip(row_edges, counts)):
-        for i in range(count + 1):
-            strip_x = diffusion_x0 + i * pitch + STRIP / 2
-            up = (i % 2 == 1) == (r % 2 == 0)
-            y_lo, y_hi = (ya, regions[r + 1][1]) if up else (regions[r][0], yb)
-            layout.rect("met1", strip_x - 0.13, y_lo, strip_x + 0.13, y_hi)
-    drains, sources = [], []
-    for k, (ya, yb) in enumerate(regions):
-        drain = k % 2 == 1
-        (drains if drain else sources).append((ya, yb))
-        # Skip strips that no row next to this bus has
-        near = [counts[r] for r in (k - 1, k) if 0 <= r < rows]
-        for i in range(max(near) + 1):
-            if (i % 2 == 1) == drain:
-                strip_x = diffusion_x0 + i * pitch + STRIP / 2
-                layout.cuts("via1", strip_x - 0.075, ya + 0.1, strip_x + 0.075, yb - 0.1)
-        xa, xb = (left, diffusion_x1 + 0.2) if drain else (diffusion_x0 - 0.2, right)
-        layout.rect("met2", xa, ya, xb, yb)
-        layout.rect("met3", xa, ya, xb, yb)
-        layout.cuts("via2", xa, ya, xb, yb, margin=0.1)
-    for a, b in (left_collector, collector):
-        layout.rect("met1", a, regions[1][0] if rows > 1 else row_edges[0][1], b, y1 + 0.5)
-    return {"box": (x0, y0, x1, y1), "collector": collector, "collector_left": left_collector,
-            "drains": drains, "sources": sources, "top": y1}
+    yb = ya + finger
+    counts = [SEGMENT_FINGERS] * (fingers // SEGMENT_FINGERS)
+    if fingers % SEGMENT_FINGERS:
+        counts.append(fingers % SEGMENT_FINGERS)
+    taps, gates, x = [(x0 - TAP_GAP - TAP, x0 - TAP_GAP)], [], x0
+    for n in counts:
+        x1 = x + n * pitch + STRIP
+        layout.rect("diff", x, ya, x1, yb)
+        layout.rect("nsdm", x - 0.125, ya - 0.125, x1 + 0.125, yb + 0.125)
+        for j in range(n):
+            gx = x + STRIP + j * pitch
+            layout.rect("poly", gx, ya - 0.13, gx + length, yb + 0.3)
+            gates.append(gx)
+        # Strips: li and contacts over the diffusion, met1 to their landing
+        for i in range(n + 1):
+            sx = x + i * pitch
+            cx = sx + STRIP / 2
+            layout.rect("li", sx + 0.06, ya, sx + STRIP - 0.06, yb)
+            layout.cuts("licon", sx + 0.06, ya + 0.06, sx + STRIP - 0.06, yb - 0.06)
+            # Contacts along the whole strip: the extraction joins li and met1 at the
+            # contacts' centre, which must sit at the diffusion's
+            layout.cuts("mcon", sx + 0.06, ya + 0.06, sx + STRIP - 0.06, yb - 0.06)
+            if i % 2:
+                layout.rect("met1", cx - 0.13, ya, cx + 0.13, yb)
+                layout.cuts("via1", cx - 0.075, yb - LANDING + 0.05, cx + 0.075, yb - 0.09)
+            else:
+                layout.rect("met1", cx - 0.13, ya - LANDING, cx + 0.13, yb)
+                layout.cuts("via1", cx - 0.075, ya - LANDING + 0.09, cx + 0.075, ya - 0.05)
+        taps.append((x1 + TAP_GAP, x1 + TAP_GAP + TAP))
+        x = x1 + 2 * TAP_GAP + TAP
+    for a, b in taps:
+        tap_column(layout, a, ya, b, yb)
+    # Gate bar over the whole row, strapped in met1
+    first, last = gates[0], gates[-1] + length
+    layout.rect("poly", first, yb + 0.3, last, yb + 1.1)
+    layout.cuts("licon", first + 0.05, yb + 0.615, last - 0.05, yb + 0.785)
+    layout.rect("npc", first - 0.05, yb + 0.515, last + 0.05, yb + 0.885)
+    layout.rect("li", first - 0.05, yb + 0.495, last + 0.05, yb + 0.905)
+    layout.cuts("mcon", first, yb + 0.615, last, yb + 0.785)
+    layout.rect("met1", first - 0.05, yb + 0.35, last + 0.05, yb + 1.05)
+    # Stub contact on the last tap
+    right = taps[-1]
+    stub_y = ya + finger / 2
+    layout.cuts("mcon", right[0], stub_y - 0.3, right[1], stub_y + 0.3, margin=0.12)
+    return {"x1": x1, "yb": yb, "stub": (right[0], stub_y), "gate": (last, yb + 0.7),
+            "island": (taps[0][0], ya - 0.05, right[1], yb + 0.05)}
+
+
+def row_width(fingers, length):
+    """Width of a row's diffusion and inner taps, outer taps left out."""
+    segments = math.ceil(fingers / SEGMENT_FINGERS)
+    return fingers * (length + STRIP) + segments * STRIP + (segments - 1) * (2 * TAP_GAP + TAP)
 
 
 # Wells
@@ -212,6 +220,7 @@ def switch(layout, x0, y0, finger, length, fingers, per_row, left, right):
 WELL_EDGE = 1.5     # deep n-well edge to an island's tap ring
 ISLAND_GAP = 0.3    # p-tap ring to n-well
 RING = 0.41         # n-tap and substrate ring width
+WELL_SPACE = 8.0    # deep n-well to deep n-well
 
 
 def deep_well(layout, box, islands):
@@ -232,115 +241,129 @@ def deep_well(layout, box, islands):
     return nwell_ring, substrate
 
 
-def ring_pin(layout, x, y, top):
-    """A met1 riser from a tap ring side centred at y, up to top."""
-    layout.cuts("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    layout.rect("met1", x - 0.2, y - 0.2, x + 0.2, top)
+def bus(layout, x0, x1, y0, y1, layers=("met2", "met3"), centre=None):
+    """A bus of stacked metal, its vias in one band along it.
 
-
-# Switch stacks: deep n-wells of devices in a row, spines of upper metal between them
-
-ROWS = 12           # rows of fingers a switch device, about
-SPINE_END = 14.0    # width of the spines at the stack's two ends
-WELL_SPACE = 8.0    # deep n-well to deep n-well
-ISLAND_SPACE = 4.4  # island to island inside a deep n-well (room for a 6 um spine)
-PIN_RISE = 1.5      # substrate ring to the stack's pin line
-
-
-def device_width(device):
-    """Width of a switch device's p-well island."""
-    return 2 * (TAP + GAP + COLLECTOR + 0.6) + device["per_row"] * (device["l"] + STRIP) + STRIP
-
-
-def spine(layout, x0, y0, x1, y1):
-    """A vertical strap of met3, met4 and met5 with their vias."""
-    for layer in ("met3", "met4", "met5"):
+    The resistance extraction joins two layers at one point for each connected via array, so
+    the band is cut into short clusters: each joins the layers where it stands.
+    """
+    for layer in layers:
         layout.rect(layer, x0, y0, x1, y1)
-    layout.cuts("via3", x0, y0, x1, y1, margin=0.1)
-    layout.cuts("via4", x0, y0, x1, y1, margin=0.35)
+    middle = (y0 + y1) / 2 if centre is None else centre
+    for bottom, cut, top in STACK:
+        if bottom in layers and top in layers:
+            half = 0.9 if cut == "via4" else 0.45
+            ya, yb = max(y0, middle - half), min(y1, middle + half)
+            size, space = CUT[cut]
+            cluster = 3 * size + 2 * space + 2 * MARGIN[cut]
+            x = x0 + 0.2
+            while x + cluster <= x1 - 0.2:
+                layout.cuts(cut, x, ya, x + cluster, yb, margin=MARGIN[cut])
+                x += cluster + 2 * space + size
 
 
-def stack(layout, x, y, wells):
-    """Switch devices in chain order, grouped by deep n-well, from (x, y) at the left end.
+def column(layout, wells):
+    """The switch devices in chain order, top row at ANT, one deep n-well a block.
 
-    Each device is a dict with nets drain, gate, source, body and sizes finger, l, fingers.
-    Returns the pins (x, net) on the pin line in met3, the pin line's y, the spines (box, net)
-    and the box.
+    Each device is a dict with nets drain, gate, source, body, well and sizes finger, l,
+    fingers. Gates, bodies, stack nodes and well rings rise on the right, near the feeds'
+    resistors and MIMs; every riser reaches the pin line in met3. Returns the pins (x, net),
+    the pin line's y, the port labels and the box.
     """
     devices = [device for well in wells for device in well]
-    for device in devices:
-        per_row = math.ceil(device["fingers"] / ROWS)
-        device["per_row"] = per_row + per_row % 2
-    # Place islands left to right
-    cursor, boxes = x + SPINE_END, []
-    y_island = y + 1.0 + RING + WELL_EDGE
-    for w, well in enumerate(wells):
-        x_well = cursor
-        cursor += WELL_EDGE
-        for k, device in enumerate(well):
-            device["x"] = cursor
-            cursor += device_width(device) + (ISLAND_SPACE if k < len(well) - 1 else 0)
-        cursor += WELL_EDGE
-        boxes.append(x_well)
-        cursor += WELL_SPACE
-    # Spine edges between devices
-    diffusion_x0 = [device["x"] + TAP + GAP + COLLECTOR + 0.6 for device in devices]
-    diffusion_x1 = [x0 + device["per_row"] * (device["l"] + STRIP) + STRIP
-                    for x0, device in zip(diffusion_x0, devices)]
-    edges = [(x, diffusion_x0[0] - 0.7)]
-    edges += [(diffusion_x1[k] + 0.7, diffusion_x0[k + 1] - 0.7) for k in range(len(devices) - 1)]
-    edges += [(diffusion_x1[-1] + 0.7, diffusion_x1[-1] + 0.7 + SPINE_END)]
-    nets = [devices[0]["drain"]] + [device["source"] for device in devices]
     for k in range(len(devices) - 1):
         if devices[k]["source"] != devices[k + 1]["drain"]:
             raise ValueError(f"stack broken after {devices[k]['name']}")
-    # Draw the devices
-    geometry = []
+    widths = [row_width(device["fingers"], device["l"]) for device in devices]
+    half = max(widths) / 2 + TAP_GAP + TAP + WELL_EDGE + 1.0 + RING
+    centre = snap(1.0 + half)
+    # Rows from the bottom: VSS strap, then each well's rows with ROW_SPACE between
+    ya, y = {}, STRAP
+    for w, well in reversed(list(enumerate(wells))):
+        for device in reversed(well):
+            ya[device["name"]] = y
+            y += device["finger"] + ROW_SPACE
+        y += WELL_TOP - ROW_SPACE + WELL_SPACE + WELL_EDGE + 0.05
+    top_row = devices[0]
+    yb_top = ya[top_row["name"]] + top_row["finger"]
+    pin_y = yb_top + ANT_STRAP + 1.5
+    # Draw the rows
+    drawn = []
     for k, device in enumerate(devices):
-        geometry.append(switch(layout, device["x"], y_island, device["finger"], device["l"],
-                               device["fingers"], device["per_row"], edges[k][0], edges[k + 1][1]))
-    top = max(drawn["box"][3] for drawn in geometry)
-    bus_top = max(max(b[1] for b in drawn["drains"] + drawn["sources"]) for drawn in geometry)
-    bus_bottom = min(min(b[0] for b in drawn["drains"] + drawn["sources"]) for drawn in geometry)
-    # Wells
-    pin_y = top + WELL_EDGE + 1.0 + RING + PIN_RISE
-    pins, index = [], 0
-    for w, well in enumerate(wells):
-        first, last = geometry[index], geometry[index + len(well) - 1]
-        box = (boxes[w], y + 1.0 + RING, last["box"][2] + WELL_EDGE, top + WELL_EDGE)
-        islands = [drawn["box"] for drawn in geometry[index:index + len(well)]]
+        x0 = snap(centre - widths[k] / 2)
+        drawn.append(switch_row(layout, x0, ya[device["name"]], device["finger"], device["l"],
+                                device["fingers"]))
+        drawn[-1].update(x0=x0, ya=ya[device["name"]])
+    pins = []
+    # Buses: ANT strap, shared nodes, VSS strap
+    labels, right = [], []
+    first, last = drawn[0], drawn[-1]
+    ant = (first["x0"] - 0.2, first["x1"] + 0.2)
+    bus(layout, *ant, first["yb"] - LANDING, first["yb"] + ROW_SPACE,
+        ("met2", "met3", "met4", "met5"))
+    layout.rect("met5", *ant[:1], first["yb"] - LANDING, ant[1], first["yb"] + ANT_STRAP)
+    labels.append(("met5", devices[0]["drain"], centre, first["yb"] + ANT_STRAP / 2))
+    layout.rect("met3", centre - 0.3, first["yb"], centre + 0.3, pin_y + 0.3)
+    pins.append((centre, devices[0]["drain"], "met3"))
+    for k in range(len(devices) - 1):
+        upper, lower = drawn[k], drawn[k + 1]
+        xa = min(upper["x0"], lower["x0"]) - 0.2
+        xb = max(upper["x1"], lower["x1"]) + 0.2
+        y0, y1 = lower["yb"] - LANDING, upper["ya"]
+        if devices[k]["well"] == devices[k + 1]["well"]:
+            bus(layout, xa, xb, y0, y1)
+        else:
+            # Across two deep n-wells: met3 over the gap, met2 only at the landings
+            bus(layout, xa, xb, y0, lower["yb"] + 0.2)
+            bus(layout, xa, xb, y1 - LANDING - 0.2, y1)
+            layout.rect("met3", xa, y0, xb, y1)
+            labels.append(("met3", devices[k]["source"], centre, (y0 + y1) / 2))
+        right.append(((y0 + y1) / 2, devices[k]["source"], "met3", xb, (y0, y1), False))
+    vss = (last["x0"] - 0.2, last["x1"] + 0.2)
+    bus(layout, *vss, last["ya"] - ROW_SPACE, last["ya"], ("met2", "met3", "met4", "met5"))
+    layout.rect("met5", vss[0], 0.0, vss[1], last["ya"])
+    labels.append(("met5", devices[-1]["source"], centre, last["ya"] / 2))
+    right.append((last["ya"] - ROW_SPACE / 2, devices[-1]["source"], "met3", vss[1],
+                  (last["ya"] - ROW_SPACE, last["ya"] - 0.2), False))
+    for k, device in enumerate(devices):
+        x, y = drawn[k]["stub"]
+        right.append((y, device["body"], "met1", x, (y - 0.3, y + 0.3), False))
+        x, y = drawn[k]["gate"]
+        right.append((y, device["gate"], "met1", x, (y - 0.35, y + 0.35), False))
+    # Deep n-wells, their ring pins on the right near the well's foot
+    index = 0
+    for well in wells:
+        rows = drawn[index:index + len(well)]
+        islands = [row["island"] for row in rows]
+        box = (min(i[0] for i in islands) - WELL_EDGE, min(i[1] for i in islands) - WELL_EDGE,
+               max(i[2] for i in islands) + WELL_EDGE,
+               max(row["yb"] for row in rows) + WELL_TOP)
         nwell_ring, substrate = deep_well(layout, box, islands)
-        xa = first["box"][0]
-        ring_pin(layout, xa + 3.0, nwell_ring[3] - RING / 2, pin_y)
-        ring_pin(layout, xa + 4.5, substrate[3] - RING / 2, pin_y)
-        pins += [(xa + 3.0, well[0]["well"], "met1"), (xa + 4.5, "VSS", "met1")]
+        foot = box[1] + 0.9
+        right.append((foot + 0.8, well[0]["well"], "met1", nwell_ring[2] - RING,
+                      (foot + 0.6, foot + 1.0), True))
+        right.append((foot, "VSS", "met1", substrate[2] - RING, (foot - 0.2, foot + 0.2), True))
         index += len(well)
-    # Gate and body risers
-    for device, drawn in zip(devices, geometry):
-        gate_x, left_x = sum(drawn["collector"]) / 2, sum(drawn["collector_left"]) / 2
-        for a, b in (drawn["collector"], drawn["collector_left"]):
-            layout.rect("met1", a, drawn["box"][3], b, pin_y)
-        body_x = drawn["box"][0] + 6.0
-        if gate_x - body_x < 1.5:
-            raise ValueError(f"{device['name']}: too narrow for its pins")
-        ring_pin(layout, body_x, drawn["box"][3] - TAP / 2, pin_y)
-        pins += [(gate_x, device["gate"], "met1"), (left_x, device["gate"], "met1"),
-                 (body_x, device["body"], "met1")]
-    # Spines, with a met3 riser each
-    spines = []
-    for (xa, xb), net in zip(edges, nets):
-        spine(layout, xa, bus_bottom, xb, bus_top)
-        pin_x = (xa + xb) / 2
-        layout.rect("met3", pin_x - 0.3, bus_top, pin_x + 0.3, pin_y + 0.3)
-        pins.append((pin_x, net, "met3"))
-        spines.append(((xa, bus_bottom, xb, bus_top), net))
+    # Right risers: the highest stub takes the innermost riser
+    x_right = centre + half + 1.0
+    for n, (y, net, layer, x_from, (ya_stub, yb_stub), contact) in enumerate(
+            sorted(right, key=lambda item: -item[0])):
+        x = x_right + RISER * n
+        if contact:
+            layout.cuts("mcon", x_from + 0.12, ya_stub + 0.1, x_from + RING - 0.12,
+                        yb_stub - 0.1)
+        layout.rect(layer, x_from, ya_stub, x + 0.3, yb_stub)
+        if layer == "met3":
+            layout.rect(layer, x - 0.3, ya_stub, x + 0.3, pin_y + 0.3)
+        else:
+            layout.rect(layer, x - 0.2, ya_stub, x + 0.2, pin_y)
+        pins.append((x, net, layer))
     # Step the met1 risers up to met3 on the pin line
-    for pin_x, net, layer in pins:
+    for x, net, layer in pins:
         if layer == "met1":
-            layout.via("met1", "met3", pin_x - 0.3, pin_y - 0.3, pin_x + 0.3, pin_y + 0.3)
-    pins = [(pin_x, net) for pin_x, net, _ in pins]
-    return {"pins": pins, "pin_y": pin_y + 0.3, "spines": spines,
-            "box": (x, y, edges[-1][1], pin_y + 0.3)}
+            layout.via("met1", "met3", x - 0.3, pin_y - 0.3, x + 0.3, pin_y + 0.3)
+    return {"pins": [(x, net) for x, net, _ in pins], "pin_y": pin_y + 0.3, "labels": labels,
+            "box": (0.0, 0.0, x_right + RISER * len(right), pin_y + 0.3)}
 
 
 # Parts of the resistor and detector row: each drawn from its lower left, pins at its bottom
@@ -440,6 +463,60 @@ def mim(layout, x0, y0, w, l, top_x, bottom_x):
     return w + 0.28, TAB + l + 0.14
 
 
+STACK_RISE = 4.5    # cap_mim_m3_2 above its cap_mim_m3_1, room for the middle plate's vias
+
+
+class Stacked:
+    """A cap_mim_m3_2 over a cap_mim_m3_1 of the same size and swapped plates."""
+
+    def __init__(self, lower, upper):
+        self.name, self.nets, self.model = lower.name, lower.nets, lower.model
+        self.lower, self.upper = lower, upper
+
+    def size(self, key, default=None):
+        return self.lower.size(key, default)
+
+
+def pair_mims(mims):
+    """cap_mim_m3_2 devices paired with their cap_mim_m3_1 halves."""
+    plain = [d for d in mims if d.model == netlist.MIM]
+    result = [d for d in plain]
+    for upper in (d for d in mims if d.model == netlist.MIM2):
+        lower = next((d for d in result if not isinstance(d, Stacked)
+                      and list(d.nets) == list(reversed(upper.nets))
+                      and d.size("w") == upper.size("w") and d.size("l") == upper.size("l")),
+                     None)
+        if lower is None:
+            raise netlist.NetlistError(f"{upper.name}: no cap_mim_m3_1 of its size under it")
+        result[result.index(lower)] = Stacked(lower, upper)
+    return result
+
+
+def stacked_mim(layout, x0, y0, w, l, top_x, bottom_x):
+    """cap_mim_m3_2 over cap_mim_m3_1 of w by l: met3 bottom plate, met4 middle plate, met5 top
+    plate. The upper cap sits STACK_RISE higher, so that the lower cap's contacts and the
+    middle plate's riser stand in a band below it; the top plate comes down to the tab."""
+    plate_y = y0 + TAB
+    upper_y = plate_y + STACK_RISE
+    layout.rect("met3", x0, y0, x0 + w + 0.28, plate_y + l + 0.14)
+    layout.rect("capm", x0 + 0.14, plate_y, x0 + 0.14 + w, plate_y + l)
+    layout.cuts("via3", x0 + 0.44, plate_y + 0.3, x0 + w - 0.16, plate_y + 1.1)
+    layout.rect("met4", x0, plate_y + 0.1, x0 + w + 0.28, upper_y + l + 0.14)
+    layout.rect("capm2", x0 + 0.14, upper_y, x0 + 0.14 + w, upper_y + l)
+    layout.cuts("via4", x0 + 0.45, upper_y + 0.3, x0 + w - 0.17, upper_y + l - 0.3)
+    layout.rect("met5", x0 + 0.14, upper_y, x0 + 0.14 + w, upper_y + l)
+    # Middle plate riser from the band, its via4 clear of the via3 below (Magic cuts them apart)
+    layout.cuts("via4", top_x - 0.4, plate_y + 1.5, top_x + 0.4, plate_y + 2.3)
+    layout.rect("met5", top_x - 0.8, y0 - 0.5, top_x + 0.8, plate_y + 2.61)
+    # Top plate down to the bottom plate's tab
+    tab_y = y0 + 1.2
+    layout.cuts("via3", bottom_x - 0.5, tab_y - 0.5, bottom_x + 0.5, tab_y + 0.5)
+    layout.rect("met4", bottom_x - 0.8, tab_y - 0.8, bottom_x + 0.8, tab_y + 0.8)
+    layout.cuts("via4", bottom_x - 0.4, tab_y - 0.4, bottom_x + 0.4, tab_y + 0.4)
+    layout.rect("met5", bottom_x - 0.8, y0 - 0.5, bottom_x + 0.8, upper_y + 1.0)
+    return w + 0.28, TAB + STACK_RISE + l + 0.14
+
+
 def small_nfet(layout, x0, y0, finger, length, fingers):
     """nfet_01v8 with all fingers in one row; source and drain buses below, gate bar above."""
     pitch = length + STRIP
@@ -492,8 +569,8 @@ def island(layout, x0, y0, parts, implant="psdm"):
 
 # Routing channel: one met2 track a net; met3 risers from the stack below, met1 from above
 
-WIDE = {"ANT": 2.0, "RX": 2.0, "VSS": 2.0}
-GATE_TRACK = 2.0    # the switch gates' tracks: a feed MIM's plate hangs on each
+WIDE = {"VSS": 2.0}
+GATE_TRACK = 0.6    # the switch gates' tracks, narrow: each adds to its gate's load
 TRACK = 0.6
 TRACK_SPACE = 0.6
 
@@ -534,12 +611,15 @@ def plan_channel(bottom, top, plates, widths=None):
             "widths": {n: widths.get(n, TRACK) for n in where}}
 
 
-def draw_channel(layout, plan, y0, bottom, top, plates, ports):
-    """Tracks, risers and their vias; every net named on its track, ports as pins."""
+def draw_channel(layout, plan, y0, bottom, top, plates, ports, named):
+    """Tracks, risers and their vias; every net named on its track, ports as pins, except the
+    nets already named where the zap current enters and leaves."""
     for net, centre_y in plan["where"].items():
         half = plan["widths"][net] / 2
         a, b = plan["spans"][net]
         layout.rect("met2", a - 1.0, y0 + centre_y - half, b + 1.0, y0 + centre_y + half)
+        if net in named:
+            continue
         if net in ports:
             layout.label("met2", net, a, y0 + centre_y)
         else:
@@ -577,13 +657,23 @@ def classify(devices, pwells, dnwells):
     dnw_nets = set(pwells.values()) | set(dnwells)
     stack, substrate_resistors, substrate_nfets, mims = [], [], [], []
     pwell_parts, nwell_parts = {}, {}
+    # Take the switch devices from ANT to VSS; other nfets of the blocks go by their body
+    switches = [d for d in devices if d.model == netlist.NFET
+                and d.block in ("rx_series", "rx_shunt")]
+    net = "ANT"
+    while net != "VSS":
+        following = [d for d in switches if d.nets[0] == net and d not in stack]
+        if len(following) != 1:
+            raise netlist.NetlistError(f"the switch stack does not continue from {net}")
+        stack.append(following[0])
+        net = following[0].nets[2]
     for device in devices:
-        if device.model == netlist.MIM:
+        if device.model in (netlist.MIM, netlist.MIM2):
             mims.append(device)
             continue
         body = device.nets[-1]
-        if device.model == netlist.NFET and device.block in ("rx_series", "rx_shunt"):
-            stack.append(device)
+        if device in stack:
+            continue
         elif body in pwells:
             pwell_parts.setdefault(pwells[body], {}).setdefault(body, []).append(device)
         elif body == "VSS":
@@ -591,6 +681,9 @@ def classify(devices, pwells, dnwells):
             (substrate_nfets if is_nfet else substrate_resistors).append(device)
         elif device.model == netlist.RESISTOR and body in dnw_nets:
             nwell_parts.setdefault(body, []).append(device)
+        elif body in dnw_nets:
+            # A p-well on its own deep n-well's net
+            pwell_parts.setdefault(body, {}).setdefault(body, []).append(device)
         else:
             raise netlist.NetlistError(f"{device.name}: no well for its body {body}")
     return stack, pwell_parts, nwell_parts, substrate_resistors, substrate_nfets, mims
@@ -699,24 +792,32 @@ def mim_rows(layout, y, width, mims, blocked, targets, first):
     """MIMs in shelves from height y; each plate's met5 riser comes down to y = 0 and on into
     the channel, clear of the stack's met3 risers at x = blocked. MIMs on a net of first take
     the lowest shelves; each riser lands as near its net's target x as it may."""
-    used, pins, rows = [], [], []
-    order = sorted(mims, key=lambda d: (not set(d.nets) & first, -d.size("l")))
+    used, pins, rows, placed = [], [], [], []
+    mims = pair_mims(mims)
+
+    def footprint(device):
+        rise = STACK_RISE if isinstance(device, Stacked) else 0.0
+        return device.size("w") + 0.28, TAB + rise + device.size("l") + 0.14
+
+    # Stacked MIMs take the top shelves: their met5 plates leave no way down for risers above
+    order = sorted(mims, key=lambda d: (isinstance(d, Stacked), not set(d.nets) & first,
+                                        -d.size("l")))
     # Shelves filled from the right, so that the small ones end clear of the stack's risers
     x, row_y, row_height = width, y, 0.0
     for device in order:
-        w, l = device.size("w"), device.size("l")
-        if x < width and x - w - 0.28 < 0:
+        w, h = footprint(device)
+        if x < width and x - w < 0:
             row_y, x, row_height = row_y + row_height + 4.0, width, 0.0
-        x -= w + 0.28
+        x -= w
         rows.append((device, x, row_y))
         x -= MIM_GAP
-        row_height = max(row_height, TAB + l + 0.14)
+        row_height = max(row_height, h)
     # Risers: the smallest capacitors choose first
     for device, x0, y0 in sorted(rows, key=lambda r: r[0].size("w")):
         chosen = []
         for net in device.nets:
             steps = int((device.size("w") - 1.8) / 0.1) + 1
-            places = (snap(x0 + 1.0 + 0.1 * k) for k in range(steps))
+            places = [snap(x0 + 1.0 + 0.1 * k) for k in range(steps)]
             free = [c for c in places
                     if all(abs(c - u) >= MIM_PIN for u in used + chosen)
                     and all(abs(c - b) >= 1.4 for b in blocked)]
@@ -724,7 +825,11 @@ def mim_rows(layout, y, width, mims, blocked, targets, first):
                 raise ValueError(f"{device.name}: no room for its riser")
             chosen.append(min(free, key=lambda c: abs(c - targets.get(net, c))))
         used += chosen
-        mim(layout, x0, y0, device.size("w"), device.size("l"), chosen[0], chosen[1])
+        placed.append((device, x0, y0, chosen))
+    # Draw once every riser has its place
+    for device, x0, y0, chosen in placed:
+        draw = stacked_mim if isinstance(device, Stacked) else mim
+        draw(layout, x0, y0, device.size("w"), device.size("l"), chosen[0], chosen[1])
         for pin_x, net in zip(chosen, device.nets):
             layout.rect("met5", pin_x - 0.8, 0.0, pin_x + 0.8, y0)
             pins.append((pin_x, net))
@@ -741,10 +846,9 @@ def build(paths):
     layout = Layout(netlist.TOP)
     print(f"layout: {len(stack_devices)} switch devices, {len(mims)} MIMs, "
           f"{len(devices) - len(stack_devices) - len(mims)} row devices", flush=True)
-    stacked = stack(layout, 0.0, 0.0, chain(stack_devices, pwells))
-    for (box, net) in stacked["spines"]:
-        if net in ("ANT", "RX", "VSS"):
-            layout.label("met5", net, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+    stacked = column(layout, chain(stack_devices, pwells))
+    for layer, net, x, y in stacked["labels"]:
+        layout.label(layer, net, x, y)
     # Upper part in a cell of its own, placed once the channel's height is known
     upper = Layout("upper")
     row_pins, row_width = row_blocks(upper, PIN_LINE, pwell_parts, nwell_parts, substrate_resistors,
@@ -757,11 +861,20 @@ def build(paths):
     for x, net in stacked["pins"] + row_pins:
         targets.setdefault(net, []).append(x)
     targets = {net: sum(side_x) / len(side_x) for net, side_x in targets.items()}
-    mim_pins = mim_rows(upper, row_top + 6.0, width, mims, [x for x, _ in stacked["pins"]],
-                        targets, gates)
+    # Widen the shelves until every MIM's risers find room between the others
+    for extra in range(0, 200, 10):
+        try:
+            mim_pins = mim_rows(upper, row_top + 6.0, width + extra, mims,
+                                [x for x, _ in stacked["pins"]], targets, gates)
+            break
+        except ValueError as error:
+            print(f"layout: {error} at {width + extra:.0f} um, widening", flush=True)
+    else:
+        raise ValueError("no shelf width up to 200 um more gives every MIM's risers room")
     plan = plan_channel(stacked["pins"], row_pins, mim_pins, {net: GATE_TRACK for net in gates})
     y_channel = stacked["pin_y"]
-    draw_channel(layout, plan, y_channel, stacked["pins"], row_pins, mim_pins, set(ports))
+    draw_channel(layout, plan, y_channel, stacked["pins"], row_pins, mim_pins, set(ports),
+                 {net for _, net, _, _ in stacked["labels"]})
     layout.cell.add(gdstk.Reference(upper.cell, (0, y_channel + plan["height"])))
     layout.cell.flatten()
     missing = set(ports) - {label.text for label in layout.cell.labels}

@@ -151,9 +151,55 @@ def test_missing_block_or_end_fails():
 def test_broken_stack_fails():
     text = CORE.replace("xm2 n1 F2 RX b2", "xm2 n9 F2 RX b2")
     devices, pwells, dnwells = netlist.flatten(netlist.read(text))
-    stack = rx_core.classify(devices, pwells, dnwells)[0]
     with pytest.raises(netlist.NetlistError, match="does not continue"):
-        rx_core.chain(stack, pwells)
+        rx_core.classify(devices, pwells, dnwells)
+
+
+def column_of(text):
+    """The switch column of a core, drawn alone; the shunt gets two fingers."""
+    text = text.replace("xm1 RX G s1 b1 sky130_fd_pr__nfet_01v8 w=10 l=0.15",
+                        "xm1 RX G s1 b1 sky130_fd_pr__nfet_01v8 w=10 nf=2 l=0.15")
+    devices, pwells, dnwells = netlist.flatten(netlist.read(text))
+    stack = rx_core.classify(devices, pwells, dnwells)[0]
+    layout = rx_core.Layout("column")
+    return layout, rx_core.column(layout, rx_core.chain(stack, pwells))
+
+
+def test_column_brings_every_net_to_the_pin_line():
+    layout, drawn = column_of(CORE)
+    nets = sorted({net for _, net in drawn["pins"]})
+    log(f"column pins: {nets}")
+    assert nets == sorted(["ANT", "xs.n1", "RX", "VSS", "f1", "f2", "GS", "xs.b1", "xs.b2",
+                           "xh.b1", "Z", "xh.dnw"])
+    # Gates, bodies, stack nodes and wells: one pin each, at least 0.9 um apart
+    xs = sorted(x for x, _ in drawn["pins"])
+    assert all(b - a >= 0.9 for a, b in zip(xs, xs[1:]))
+    labels = {(layer, net) for layer, net, _, _ in drawn["labels"]}
+    assert labels == {("met5", "ANT"), ("met3", "RX"), ("met5", "VSS")}
+
+
+def test_no_diffusion_far_from_a_tap():
+    # 60 fingers of the top device: two segments with a tap between them (LU.2.1)
+    layout, _ = column_of(CORE)
+    number, kind = rx_core.LAYER["diff"]
+    widths = sorted(round(p.bounding_box()[1][0] - p.bounding_box()[0][0], 3)
+                    for p in layout.cell.polygons if (p.layer, p.datatype) == (number, kind))
+    log(f"diffusion widths: {widths}")
+    assert max(widths) < 28.0
+    assert rx_core.row_width(60, 0.15) == pytest.approx(60 * 0.44 + 2 * 0.29 + 1.41)
+
+
+def test_bus_vias_stand_in_clusters():
+    layout = rx_core.Layout("bus")
+    rx_core.bus(layout, 0.0, 20.0, 0.0, 3.0)
+    number, kind = rx_core.LAYER["via2"]
+    xs = sorted({round(p.bounding_box()[0][0], 3) for p in layout.cell.polygons
+                 if (p.layer, p.datatype) == (number, kind)})
+    gaps = [round(b - a, 3) for a, b in zip(xs, xs[1:])]
+    log(f"via2 columns: {len(xs)}, gaps {sorted(set(gaps))}")
+    # Three columns a cluster at the cut pitch, then a gap wider than one column left out
+    assert sorted(set(gaps)) == [0.4, 0.97]
+    assert len(xs) % 3 == 0
 
 
 def test_channel_names_every_net():
@@ -161,8 +207,69 @@ def test_channel_names_every_net():
     top = [(4.0, "ANT"), (12.0, "xd.k1")]
     plan = rx_core.plan_channel(bottom, top, [])
     layout = rx_core.Layout("channel")
-    rx_core.draw_channel(layout, plan, 0.0, bottom, top, [], {"ANT"})
+    rx_core.draw_channel(layout, plan, 0.0, bottom, top, [], {"ANT"}, set())
     labels = {label.text: (label.layer, label.texttype) for label in layout.cell.labels}
     log(f"labels: {labels}")
     # Ports are pins; inner nets are plain text, named as Magic's flat netlist names them
     assert labels == {"ANT": rx_core.PIN["met2"], "xd_k1": rx_core.TEXT["met2"]}
+    # A port named where the zap current enters gets no second label
+    layout = rx_core.Layout("channel")
+    rx_core.draw_channel(layout, plan, 0.0, bottom, top, [], {"ANT"}, {"ANT"})
+    assert {label.text for label in layout.cell.labels} == {"xd_k1"}
+
+
+STACKED = CORE.replace("xck1 ANT k1 sky130_fd_pr__cap_mim_m3_1 w=20 l=30",
+                       "xck1 ANT k1 sky130_fd_pr__cap_mim_m3_1 w=20 l=30\n"
+                       "xck1s k1 ANT sky130_fd_pr__cap_mim_m3_2 w=20 l=30")
+
+
+def test_stacked_mim_pairs_with_its_lower_half():
+    devices, pwells, dnwells = netlist.flatten(netlist.read(STACKED))
+    mims = rx_core.classify(devices, pwells, dnwells)[-1]
+    paired = rx_core.pair_mims(mims)
+    log(f"MIMs: {[(type(m).__name__, m.name) for m in paired]}")
+    assert len(paired) == 1 and isinstance(paired[0], rx_core.Stacked)
+    assert (paired[0].lower.name, paired[0].upper.name) == ("xd.xck1", "xd.xck1s")
+    # Plates the same way round, or another size, find no lower half
+    for wrong in ("xck1s ANT k1 sky130_fd_pr__cap_mim_m3_2 w=20 l=30",
+                  "xck1s k1 ANT sky130_fd_pr__cap_mim_m3_2 w=20 l=31"):
+        text = STACKED.replace("xck1s k1 ANT sky130_fd_pr__cap_mim_m3_2 w=20 l=30", wrong)
+        devices, pwells, dnwells = netlist.flatten(netlist.read(text))
+        with pytest.raises(netlist.NetlistError, match="no cap_mim_m3_1"):
+            rx_core.pair_mims(rx_core.classify(devices, pwells, dnwells)[-1])
+
+
+def test_stacked_mim_footprint():
+    layout = rx_core.Layout("stack")
+    width, height = rx_core.stacked_mim(layout, 0.0, 0.0, 20.0, 30.0, 5.0, 12.0)
+    assert (width, height) == pytest.approx((20.28, rx_core.TAB + rx_core.STACK_RISE + 30.14))
+    number, kind = rx_core.LAYER["capm2"]
+    boxes = [p.bounding_box() for p in layout.cell.polygons
+             if (p.layer, p.datatype) == (number, kind)]
+    assert len(boxes) == 1
+    (x0, y0), (x1, y1) = boxes[0]
+    assert (x1 - x0, y1 - y0) == pytest.approx((20.0, 30.0))
+
+
+def test_nfet_on_its_deep_well_net():
+    text = CORE.replace("xrdnw VDD DNW VSS",
+                        "xdl VDD VDD VDD VDD sky130_fd_pr__nfet_01v8 w=5 l=0.15\n"
+                        "xsubdl VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=20 "
+                        "perim=20\nxrdnw VDD DNW VSS")
+    devices, pwells, dnwells = netlist.flatten(netlist.read(text))
+    pwell_parts = rx_core.classify(devices, pwells, dnwells)[1]
+    log(f"p-well parts on VDD: {[d.name for d in pwell_parts['VDD']['VDD']]}")
+    assert [d.name for d in pwell_parts["VDD"]["VDD"]] == ["xd.xdl"]
+
+
+def test_mim_rows_draw_nothing_when_a_riser_finds_no_room():
+    devices, pwells, dnwells = netlist.flatten(netlist.read(CORE))
+    mims = rx_core.classify(devices, pwells, dnwells)[-1]
+    layout = rx_core.Layout("shelves")
+    blocked = [0.5 * k for k in range(200)]
+    with pytest.raises(ValueError, match="no room for its riser"):
+        rx_core.mim_rows(layout, 0.0, 40.0, mims, blocked, {}, set())
+    assert not layout.cell.polygons
+    pins = rx_core.mim_rows(layout, 0.0, 40.0, mims, [], {}, set())
+    log(f"MIM pins: {pins}")
+    assert sorted(net for _, net in pins) == ["ANT", "xd.k1"]
