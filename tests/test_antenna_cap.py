@@ -1,24 +1,35 @@
 """Known answers for the antenna capacitance print."""
 
 import importlib.util
-import shutil
+import math
 from pathlib import Path
 
 import pytest
 
-CASES = Path(__file__).resolve().parent / "cases"
 spec = importlib.util.spec_from_file_location(
     "antenna_cap", Path(__file__).resolve().parents[1] / "tools" / "antenna_cap.py")
 cap = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(cap)
 
 
+def one_capacitor(path, farads=1.1e-12):
+    """An ASCII raw file of ANT driven by 1 V through 50 ohm into one capacitor, 0.5 to 3 GHz."""
+    lines = ["Title: one capacitor at ANT with the pad", "Date: test case", "Plotname: AC Analysis",
+             "Flags: complex", "No. Variables: 2", "No. Points: 26", "Variables:",
+             "\t0\tfrequency\tfrequency", "\t1\tv(ant)\tvoltage", "Values:"]
+    for index in range(26):
+        frequency = 0.5e9 + 0.1e9 * index
+        ant = 1 / (1 + 2j * math.pi * frequency * 50 * farads)
+        lines += [f" {index}\t{frequency:.10e},0.0000000000e+00", f"\t{ant.real:.10e},{ant.imag:.10e}", ""]
+    path.write_text("\n".join(lines) + "\n")
+
+
 def folder_of(tmp_path, name):
-    """A run folder whose RX and TX mode runs are the case's one capacitor."""
+    """A run folder whose RX and TX mode runs are one 1 pF capacitor with the 100 fF pad."""
     folder = tmp_path / name
     folder.mkdir()
     for mode in ("rx", "tx"):
-        shutil.copy(CASES / "antenna_1pf.raw", folder / f"sp_{mode}_ant.raw")
+        one_capacitor(folder / f"sp_{mode}_ant.raw")
     return folder
 
 
