@@ -3,9 +3,10 @@ riesel-guard detector threshold
 .include $ROOT/benches/wells.inc
 .include $ROOT/benches/wells_string.inc
 
-* Converged tolerance for the means behind the gate resistors (design notes, "Converged
-* transients"): Newton's tolerance a thousand times tighter than the default, the time step's
-* error control as at the default, so the 30 ps largest step sets the step
+* Converged tolerance for the means behind the gate resistors (design notes, "Gate means
+* that were the integrator's"): Newton's tolerance a thousand times tighter than the
+* default, the time step's error control as at the default, so the 30 ps largest step sets
+* the step
 .options reltol=1e-6 trtol=7000
 
 * TX tone: staircase envelope times a sine; node frequency holds the tone in GHz

@@ -2,9 +2,10 @@ riesel-guard TX input compression at 0.9 GHz
 .include $ROOT/ip/riesel_guard.spice
 .include $ROOT/benches/wells.inc
 
-* Converged tolerance for the means behind the gate resistors (design notes, "Converged
-* transients"): Newton's tolerance a thousand times tighter than the default, the time step's
-* error control as at the default, so the 30 ps largest step sets the step
+* Converged tolerance for the means behind the gate resistors (design notes, "Gate means
+* that were the integrator's"): Newton's tolerance a thousand times tighter than the
+* default, the time step's error control as at the default, so the 30 ps largest step sets
+* the step
 .options reltol=1e-6 trtol=7000
 
 vdd vdd 0 {vdd}
