@@ -24,56 +24,67 @@ rx_core = rx_series + rx_shunt + detector, drawn (layout/rx_core.py)
 
 ## Results
 
-These figures come from one sign-off run, `bash .ci/run` on a clean clone of commit 3ed7562 on
-2026-12-21, at the four locked corners (tt; ss_hot and ss_cold at 1.62 V; ff_hot at 1.98 V) and
-ten mismatch samples at ff_hot. The riesel_guard rows judge the schematic (junction areas, kit
+These figures come from one sign-off run, `signoff run signoff/riesel_guard.toml` on commit
+8c897c9 on 2026-12-21, at the four locked corners (tt; ss_hot and ss_cold at 1.62 V; ff_hot at
+1.98 V) and ten mismatch samples at ff_hot, and from `signoff run signoff/rx_core.toml` on commit
+6936341 for the drawn core's row. The riesel_guard rows judge the schematic (junction areas, kit
 well diodes, estimated wire capacitance and strap resistance); the rx_core row judges the drawn
-RX core's extracted layout with wire resistance. A row that failed is listed in `signoff/pending`
-with its reason.
+RX core's extracted layout. Rows marked "project row" are the project's own checks, and rows
+marked "design figure" are printed by the sp bench and judged by no row. A row that failed is
+listed in `signoff/pending` with its reason.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| RX noise figure at 1.8 GHz (nf, .noise) | at most 1.6 dB | 0.69 dB | ss_hot | met |
-| RX noise figure, stretch | at most 1.2 dB | 0.69 dB | ss_hot | met |
-| TX insertion loss at 1.8 GHz (sp) | at most 1.5 dB | 1.10 dB | ss_hot | met |
-| ANT to RX isolation in TX mode at 1.8 GHz (sp) | at least 20 dB | 52.0 dB | ss_hot | met |
-| antenna return loss, both modes, 0.9 to 1.8 GHz (sp) | at least 10 dB | 5.75 dB | ff_hot | missed at every corner |
+| RX noise figure at 1.8 GHz (nf, .noise) | at most 1.6 dB | 0.64 dB | ss_hot | met |
+| RX noise figure, stretch | at most 1.2 dB | 0.64 dB | ss_hot | met |
+| TX insertion loss at 1.8 GHz (sp) | at most 1.5 dB | 1.08 dB | ss_hot | met |
+| TX insertion loss at 0.9 GHz (sp, design figure) | none | 1.42 dB | ff_hot | 1.20 to 1.42 dB |
+| RX insertion loss at 1.8 GHz (sp, design figure) | none | 1.49 dB | ss_hot | 1.11 to 1.49 dB |
+| RX insertion loss at 0.9 GHz (sp, design figure) | none | 0.91 dB | ff_hot | 0.78 to 0.91 dB |
+| ANT to RX isolation in TX mode at 1.8 GHz (sp) | at least 20 dB | 52.3 dB | ss_hot | met |
+| antenna return loss, both modes, 0.9 to 1.8 GHz (sp) | at least 10 dB | 7.69 dB | ss_hot | missed at every corner (7.69 to 9.78 dB) |
 | TX input 1 dB compression at 0.9 GHz (p1db) | at least 20 dBm | above 23.98 dBm | every corner | met (no 1 dB compression up to the last step) |
-| zap: antenna peak (esd) | at most 6 V | 7.15 V | ff_hot | missed at ss_hot and ff_hot |
-| zap: largest terminal pair, transistors, wells, resistor bodies and MIM plates (esd) | at most 3.6 V | 4.89 V | ff_hot | missed at tt, ss_hot and ff_hot |
-| zap: largest well-junction forward bias (esd, project row) | at most 0.5 V | 0.85 V | ss_cold | missed at every corner |
-| zap: every RX device conducting (esd) | at most 10 ns | 3.31 ns | ss_hot | met |
+| zap: antenna peak (esd) | at most 6 V | 7.29 V | ff_hot | missed at ss_hot and ff_hot |
+| zap: largest terminal pair, transistors, wells, resistor bodies and MIM plates (esd) | at most 3.6 V | 5.00 V | ff_hot | missed at tt, ss_hot and ff_hot |
+| zap: largest forward bias of any junction (esd, project row) | at most 0.5 V | 1.58 V | ss_cold | missed at every corner |
+| zap powered in TX mode: largest terminal pair (zaptx, project row) | at most 3.6 V | 3.89 V | ff_hot | missed at ff_hot |
+| zap: every RX device conducting (esd) | at most 10 ns | 3.49 ns | ss_hot | met |
 | hold node time constant (esd) | at least 1 us | 1.61 us | ff_hot | met |
-| detector margin at 20 dBm (det) | at least 0 V | -1.39 V | tt | missed at every corner |
-| detector margin under mismatch (det) | at least 0 V | -1.37 V | ff_hot, sample 7 | missed in all ten samples |
-| detector threshold (det) | at most 6 V | 1.49 V | ss_cold | met |
+| junction forward bias at 20 dBm TX, 0.9 GHz (p1db, project row) | at most 0.5 V | 0.72 V | ss_cold | missed at ss_cold |
+| junction forward bias at 20 dBm TX, 1.8 GHz (det, project row) | at most 0.5 V | 0.71 V | ss_cold | missed at ss_cold |
+| detector margin at 20 dBm (det) | at least 0 V | at least 3.66 V | ff_hot | met |
+| detector margin under mismatch (det) | at least 0 V | at least 3.66 V | ff_hot, sample 5 | met in all ten samples |
+| detector threshold (det) | at most 6 V | above 6.72 V | tt | missed at every corner (above 6.47 to 6.72 V) |
 | supply current (idd) | at most 1 uA | 0.003 uA | tt | met |
-| whole-circuit loss 1 us after each select edge, tt (mode) | at most 2 dB | 1.11 dB | tt | met |
-| the same at every corner (mode) | at most 2 dB | 1.62 dB | ss_hot | met |
+| whole-circuit loss 1 us after each select edge, tt (mode) | at most 2 dB | 1.36 dB | tt | met |
+| the same at every corner (mode) | at most 2 dB | 1.84 dB | ss_hot | met |
 | model against transistors, RX loss | at most 0.3 dB | no figure | | the model is not built yet |
-| drawn RX core alone: RX noise figure at 1.8 GHz (rx_core, extracted) | at most 1.6 dB | 0.96 dB | ss_hot | met; DRC clean, LVS matched |
+| drawn RX core alone: RX noise figure at 1.8 GHz (rx_core, extracted) | at most 1.6 dB | 1.21 dB | ss_hot | met (0.77 to 1.21 dB); DRC clean, LVS matched |
 
-The whole switch was also run on the drawn RX core's extraction (`doc/extracted.toml`, every
-bench at the four corners, no mismatch samples): there the mode bench's loss reaches 2.48 to
-3.65 dB, over its 2 dB row, because the layout adds about 1.6 pF in RX mode at 1.8 GHz, and the
-TX loss is 1.44 dB at ss_hot. The rows above therefore stay on the schematic until the switch
-devices are drawn again; `doc/layout.rst` has that run's table and `doc/design_notes.rst` the
-cause and the attempts. Those runs also led to the 0.7 mm TX series arm (it was 0.5 mm).
+The switch devices of the RX core are drawn a second time, as one column of rows that share
+their buses (`doc/layout.rst`). The drawn core still adds 1.44 pF over its schematic at ANT in
+RX mode at 1.8 GHz and 0.65 pF in TX mode (`make capacitance`, tt), against 0.3 pF meant, and
+its zap path has 1.15 ohm of wiring (`make metal`), against 0.3 ohm. On that core the mode
+bench's loss reaches 2.21 to 3.21 dB, over its 2 dB row, so the rows above stay on the
+schematic; `doc/design_notes.rst` ("The drawn RX core, second drawing") records the attempts.
 
 The RX arm takes the zap through frequency feeds from ANT to every RX gate. ANT stays under 6 V
-at tt and ss_cold and reaches 6.57 V at ss_hot and 7.15 V at ff_hot, where the top RX series
-device, whose gate cannot rise above ANT, runs saturated. The detector's hold node H moves under
-1 mV at 20 dBm, but the top RX series gate's mean rises 20 mV between 1.8 and 2.3 V of ANT peak under a
-1.8 GHz tone, and the detector margin counts that node. The kit spiral at ANT is the 9.9 nH one
-since commit 62d4d6d: at 0.9 GHz the TX path loses 1.3 to 1.5 dB and the RX path 1.0 to 1.2 dB,
-at 1.8 GHz the RX path 1.3 to 1.7 dB (sp bench, `signoff sim` at the four corners; the 5.8 nH
-spiral gave 2.7 to 3.1 dB of TX loss at 0.9 GHz). `doc/design_notes.rst` reads the zap device
-by device and records each attempt.
+at tt and ss_cold and reaches 6.61 V at ss_hot and 7.29 V at ff_hot, where the top RX series
+device, whose gate cannot rise above ANT, runs saturated. The det and p1db benches run at a
+tolerance where the gate means behind the feeds' resistors no longer move (reltol 1e-6 with
+trtol 7000). There no node rises 20 mV under a 20 dBm tone, and none up to the highest step of
+6.5 to 6.7 V of ANT peak: the threshold string takes ANT through a 10 ns low-pass and never
+conducts under a tone, so the margin is met and the threshold row, read from tones, is missed.
+The string's own drop at 2 uA, the zap's threshold, is 5.39 V at ss_cold. Every junction at
+20 dBm stays under 0.5 V at tt, ss_hot and ff_hot; at ss_cold the on TX series arm's p-wells and
+the deep n-well limit stand 0.60 to 0.72 V forward on the shared deep n-well's swing. The kit
+spiral at ANT is the 9.9 nH one. `doc/design_notes.rst` reads the zap device by device and
+records each attempt.
 
 A zap on ANT while the switch is powered in TX mode reaches the power amplifier: the TX pin
 follows ANT through the on TX series arm and peaks at 4.5 V at tt and 5.1 V at ff_hot (4.2 to
 5.1 V over the corners) for the pulse's 100 ns, with TX on 50 ohm (zaptx bench, schematic,
-`signoff sim`, commit 36e8bc3). Size the amplifier's output protection for it. In that zap the
+sign-off run of 8c897c9). Size the amplifier's output protection for it. In that zap the
 largest terminal pair inside the switch is 3.55 V at tt and 3.89 V at ff_hot, against 3.6 V. In
 RX mode (`make zaprx`, TX on 50 ohm) the TX pin stays under 0.1 V and the largest pair is 3.8 to
 4.5 V.
@@ -81,7 +92,7 @@ RX mode (`make zaprx`, TX on 50 ohm) the TX pin stays under 0.1 V and the larges
 The nf bench prints two figures at 1.8 GHz in RX mode. `rx_nf_1g8_db`, the row's figure, is
 ngspice's .noise figure with both ports referred to 290 K. `rx_nf_passive_1g8_db` is the figure
 that a passive network reaches at the corner's temperature, 1 + (1/G_A - 1) T/T0, from the same
-deck's available gain: 0.44 to 0.73 dB over the corners. The kit's nfet_01v8 makes only 78 to 83%
+deck's available gain: 0.41 to 0.68 dB over the corners. The kit's nfet_01v8 makes only 78 to 83%
 of its thermal noise at V_DS = 0, so .noise reads 0.03 to 0.04 dB low here; quote the passive figure.
 See "RX noise figure below the passive bound" in `doc/design_notes.rst`.
 
