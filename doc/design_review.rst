@@ -420,8 +420,8 @@ silicon would turn on.
      - The drawn core adds 1.75 pF at ANT in RX mode and 0.83 pF in TX mode, and its zap path
        has 1.46 ohm of wiring.
      - blocks the function rows, ant_rl and esd_ant on the drawn core
-     - Redrawn as one column of rows that share their buses, vias in clusters: 1.48 pF (1.65 pF
-       with the stacked feed MIMs) and 1.14 ohm, most of it the fingers' contacts. The target
+     - Redrawn as one column of rows that share their buses, vias in clusters: 1.44 pF (1.61 pF
+       with the stacked feed MIMs) and 1.15 ohm, most of it the fingers' contacts. The target
        of 0.3 pF and 0.3 ohm is not met, so the rows stay on the schematic.
      - ``make capacitance``; ``make metal``; pending: rx_core_extracted_rows
    * - W3

@@ -261,7 +261,9 @@ ss_cold    0.83              0.58                0.21
 ff_hot     1.30              0.94                0.38
 ========== ================= =================== ==================
 
-The row's limit is 1.6 dB, and the sign-off run passes. The gate nets' channel tracks are 0.6 um
+The row's limit is 1.6 dB, and the sign-off run passes. With the repaired RX arm and the
+stacked feed MIMs (``signoff run signoff/rx_core.toml`` on commit 6936341) the column gives 0.97,
+1.21, 0.77 and 1.20 dB at tt, ss_hot, ss_cold and ff_hot. The gate nets' channel tracks are 0.6 um
 wide: 2 um tracks gave 0.77 to 1.22 dB but added 0.034 pF at ANT. The rest of the rise over the
 first drawing comes with the gate straps, which now run the length of a 235 um row from one end
 (not isolated further).
@@ -285,7 +287,9 @@ TX       0.9       -4.57             -3.91             +0.65
 TX       1.8       -0.03             0.62              +0.65
 ======== ========= ================= ================= ==============
 
-The first drawing added 1.74 pF in RX mode and 0.83 pF in TX mode. Removing classes of Magic's
+With the stacked feed MIMs and the repaired RX arm of commit 8c897c9 the same print gives 1.34 /
+2.94 pF in RX mode at 1.8 GHz (schematic / drawn, +1.61 pF) and 0.55 / 1.16 pF in TX mode
+(+0.61 pF). The first drawing added 1.74 pF in RX mode and 0.83 pF in TX mode. Removing classes of Magic's
 capacitance from the drawn netlist one at a time gives the shares of what was left in RX mode at
 1.8 GHz with 1.48 pF added (before the ANT strap and the ANT and RX tracks were narrowed): the
 gate nets' capacitance to VSS 0.76 pF (the feed MIMs' plates, which the schematic has too, most

@@ -62,8 +62,9 @@ listed in `signoff/pending` with its reason.
 | drawn RX core alone: RX noise figure at 1.8 GHz (rx_core, extracted) | at most 1.6 dB | 1.21 dB | ss_hot | met (0.77 to 1.21 dB); DRC clean, LVS matched |
 
 The switch devices of the RX core are drawn a second time, as one column of rows that share
-their buses (`doc/layout.rst`). The drawn core still adds 1.44 pF over its schematic at ANT in
-RX mode at 1.8 GHz and 0.65 pF in TX mode (`make capacitance`, tt), against 0.3 pF meant, and
+their buses (`doc/layout.rst`). The drawn core still adds 1.61 pF over its schematic at ANT in
+RX mode at 1.8 GHz and 0.61 pF in TX mode (`make capacitance`, tt, commit 8c897c9), against
+0.3 pF meant, and
 its zap path has 1.15 ohm of wiring (`make metal`), against 0.3 ohm. On that core the mode
 bench's loss reaches 2.21 to 3.21 dB, over its 2 dB row, so the rows above stay on the
 schematic; `doc/design_notes.rst` ("The drawn RX core, second drawing") records the attempts.
