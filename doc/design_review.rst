@@ -415,7 +415,10 @@ silicon would turn on.
      - det and p1db run at ``reltol=1e-6 trtol=7000``: Newton works a hundred times tighter
        than at 1e-4 while the time points stay those of 1e-4. A decade tighter (1e-7) and half
        the step move the gate's mean by under 2.5 mV. The criterion and its nodes are unchanged.
-     - det at tt at reltol 1e-3 to 1e-7 (design notes); det rows at every corner and sample
+       The margin rows are met (at least 3.66 V); the threshold row, which the error had met, is
+       missed, since no node rises under a tone up to 6.5 to 6.7 V.
+     - det at tt at reltol 1e-3 to 1e-7 (design notes); det rows at every corner and sample;
+       pending: det_threshold
    * - W2
      - The drawn core adds 1.75 pF at ANT in RX mode and 0.83 pF in TX mode, and its zap path
        has 1.46 ohm of wiring.
