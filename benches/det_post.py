@@ -347,12 +347,7 @@ def main():
         return
     log(f"{len(rows)} junctions checked over the last {JUNCTION_WINDOW * 1e9:.0f} ns "
         f"of a 1.8 GHz tone held at 20 dBm")
-    print(f"junction_forward_max_v = {rows[0][0]:.4f}")
-    for rank, row in enumerate(rows[:3], 1):
-        log(f"junction {rank}: {junctions.describe(row)}")
-    for row in rows:
-        if row[0] > JUNCTION_FORWARD_MAX:
-            log(f"forward-biased past {JUNCTION_FORWARD_MAX} V: {junctions.describe(row)}")
+    junctions.report(rows, log, JUNCTION_FORWARD_MAX)
 
 
 if __name__ == "__main__":

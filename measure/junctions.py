@@ -99,3 +99,13 @@ def forward(run, found, start=None, stop=None):
 def describe(row):
     bias, device, label, anode, cathode = row
     return f"{device} {label} ({anode} to {cathode}) {bias:+.3f} V"
+
+
+def report(rows, log, limit, name="junction_forward_max_v"):
+    """Print the largest forward bias as the figure, then the worst three and every one past limit."""
+    print(f"{name} = {rows[0][0]:.4f}")
+    for rank, row in enumerate(rows[:3], 1):
+        log(f"junction {rank}: {describe(row)}")
+    for row in rows:
+        if row[0] > limit:
+            log(f"forward-biased past {limit} V: {describe(row)}")
