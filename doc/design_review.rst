@@ -437,7 +437,7 @@ silicon would turn on.
      - The spiral that serves 1.8 GHz leaves 2.7 to 3.0 dB of TX loss at 0.9 GHz, and no row
        reads it.
      - a 900 MHz user loses half the PA's power
-     - The 9.9 nH spiral brings it to 1.3 to 1.5 dB. The README prints both bands' losses.
+     - The 9.9 nH spiral brings it to 1.2 to 1.4 dB. The README prints both bands' losses.
      - sp at every corner (``tx_il_0g9_db``, ``rx_il_0g9_db``)
    * - W5
      - Zap while powered in TX mode, ff_hot: the shunt feed's C_k holds VDD, and the RX shunt's
@@ -478,7 +478,8 @@ silicon would turn on.
      - The 5.8 nH spiral lies far below the window; the 9.9 nH one with halved plates reaches
        8.3 to 10.6 dB of return loss.
      - ant_rl
-     - The 9.9 nH spiral through 2 x 100 pF and stacked feed MIMs: 7.9 to 9.9 dB.
+     - The 9.9 nH spiral through 2 x 100 pF and stacked feed MIMs: 7.7 to 9.8 dB (sign-off
+       run of 8c897c9); still pending.
      - sp at every corner, both modes and bands
    * - W11
      - Wider lower RX series devices buy about 0.7 V of ANT at ff_hot; a run by plain ngspice,
