@@ -303,7 +303,11 @@ The whole switch on the drawn core
 on the whole switch with this core's extracted netlist (capacitance only, wire resistance left
 out), on 2026-12-21: sp, nf, mode and esd at the four corners, idd, det and p1db at tt. The
 schematic column is the sign-off configuration's run of the same benches with the circuit of the
-first drawing. Mismatch samples were not run on the drawn core. Worst over the corners run:
+first drawing. Mismatch samples were not run on the drawn core. These runs took the circuit
+and benches from before the RX arm's repairs and the converged det and p1db decks: the det
+figures there read the solver's gate current at reltol 1e-3 (design notes, "Gate means that
+were the integrator's"), and the whole switch was not run again on the drawn core with the
+repaired circuit. Worst over the corners run:
 
 ================================================ ======== ===================== ====================
 Row (bench)                                      Limit    Drawn core            Schematic
