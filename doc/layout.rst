@@ -330,7 +330,10 @@ detector margin at 20 dBm (det), tt              0 V      -2.03 V               
 
 The drawn core still misses the two function rows, which the schematic meets: the mode bench's
 loss, all of it in RX mode at 1.8 GHz, is 2.50 dB at tt and 2.21 to 3.21 dB over the corners
-(2.48 to 3.65 dB on the first drawing). The zap figures leave out the wiring's 1.38 V at 1.2 A
+(2.48 to 3.65 dB on the first drawing). With the repaired RX arm, the stacked feed MIMs and the
+9.9 nH spiral (circuit of commit 8c897c9, ``signoff sim doc/extracted.toml mode sp``, four
+corners) it is 2.81 to 3.82 dB, the RX loss at 1.8 GHz 2.67 to 3.32 dB, the TX loss 1.33 to
+1.54 dB (over its 1.5 dB row at ss_hot) and the return loss 3.6 to 4.4 dB. The zap figures leave out the wiring's 1.38 V at 1.2 A
 (``make metal``). The rows of ``signoff/riesel_guard.toml`` therefore stay on the schematic.
 
 What the first layouts showed
