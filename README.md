@@ -67,7 +67,8 @@ RX mode at 1.8 GHz and 0.61 pF in TX mode (`make capacitance`, tt, commit 8c897c
 0.3 pF meant, and its zap path has 1.15 ohm of wiring (`make metal`), against 0.3 ohm. On that
 core, with the repaired RX arm, the mode bench's loss reaches 2.81 to 3.82 dB, over its 2 dB
 row, and the TX loss 1.54 dB at ss_hot (`signoff sim doc/extracted.toml mode sp`, four corners,
-commit 8c897c9's circuit), so the rows above stay on the schematic; `doc/design_notes.rst` ("The drawn RX core, second drawing") records the attempts.
+commit 8c897c9's circuit), so the rows above stay on the schematic; `doc/design_notes.rst`
+("The drawn RX core, second drawing") records the attempts.
 
 The RX arm takes the zap through frequency feeds from ANT to every RX gate. ANT stays under 6 V
 at tt and ss_cold and reaches 6.61 V at ss_hot and 7.29 V at ff_hot, where the top RX series
