@@ -488,3 +488,9 @@ silicon would turn on.
      - The width trade is recorded in the design notes and not taken, since each step costs
        return loss. Every design run goes through ``signoff sim``.
      - esd at ff_hot per candidate (design notes)
+   * - W12
+     - The README called rows met that the drawn core misses: TX loss, the function rows and the
+       noise stretch.
+     - misleads amplifier and LNA designs
+     - Each row gives the drawn core's figure beside the schematic's.
+     - sp on doc/extracted.toml, four corners

@@ -26,25 +26,28 @@ rx_core = rx_series + rx_shunt + detector, drawn (layout/rx_core.py)
 
 These figures come from one sign-off run, `signoff run signoff/riesel_guard.toml` on commit
 8c897c9 on 2026-12-21, at the four locked corners (tt; ss_hot and ss_cold at 1.62 V; ff_hot at
-1.98 V) and ten mismatch samples at ff_hot, and from `signoff run signoff/rx_core.toml` on commit
-6936341 for the drawn core's row. The riesel_guard rows judge the schematic (junction areas, kit
-well diodes, estimated wire capacitance and strap resistance); the rx_core row judges the drawn
-RX core's extracted layout. Rows marked "project row" are the project's own checks, and rows
-marked "design figure" are printed by the sp bench and judged by no row. A row that failed is
-listed in `signoff/pending` with its reason.
+1.98 V) and ten mismatch samples at ff_hot, and from `signoff run signoff/rx_core.toml` on
+commit 6936341 for the drawn core's row. The specification holds its rows after extraction, but
+the riesel_guard rows judge the schematic (junction areas, kit well diodes, estimated wire
+capacitance and strap resistance); the rx_core row judges the drawn RX core's extracted layout.
+Where a row gives a figure "on the drawn core", it comes from `signoff sim doc/extracted.toml mode
+sp` at the four corners on commit 8c897c9's circuit, which takes the drawn core's wiring
+capacitance but not its wire resistance, so the chip's losses are higher still. Rows marked
+"project row" are the project's own checks, and rows marked "design figure" are printed by the
+sp bench and judged by no row. A row that failed is listed in `signoff/pending` with its reason.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| RX noise figure at 1.8 GHz (nf, .noise) | at most 1.6 dB | 0.64 dB | ss_hot | met |
-| RX noise figure, stretch | at most 1.2 dB | 0.64 dB | ss_hot | met |
-| TX insertion loss at 1.8 GHz (sp) | at most 1.5 dB | 1.08 dB | ss_hot | met |
-| TX insertion loss at 0.9 GHz (sp, design figure) | none | 1.42 dB | ff_hot | 1.20 to 1.42 dB |
-| RX insertion loss at 1.8 GHz (sp, design figure) | none | 1.49 dB | ss_hot | 1.11 to 1.49 dB |
-| RX insertion loss at 0.9 GHz (sp, design figure) | none | 0.91 dB | ff_hot | 0.78 to 0.91 dB |
-| ANT to RX isolation in TX mode at 1.8 GHz (sp) | at least 20 dB | 52.3 dB | ss_hot | met |
-| antenna return loss, both modes, 0.9 to 1.8 GHz (sp) | at least 10 dB | 7.69 dB | ss_hot | missed at every corner (7.69 to 9.78 dB) |
+| RX noise figure at 1.8 GHz (nf, .noise) | at most 1.6 dB | 0.64 dB on the schematic | ss_hot | met on the schematic; higher on the drawn core: its core alone, extracted with wire resistance, gives 1.21 dB at ss_hot |
+| RX noise figure, stretch | at most 1.2 dB | 0.64 dB on the schematic | ss_hot | missed on the drawn core (its core alone gives 1.21 dB at ss_hot); met on the schematic |
+| TX insertion loss at 1.8 GHz (sp) | at most 1.5 dB | 1.54 dB on the drawn core | ss_hot | missed on the drawn core (1.54 dB at ss_hot); 1.08 dB on the schematic |
+| TX insertion loss at 0.9 GHz (sp, design figure) | none | 1.42 dB on the schematic | ff_hot | 1.20 to 1.42 dB on the schematic; 1.11 to 1.33 dB on the drawn core |
+| RX insertion loss at 1.8 GHz (sp, design figure) | none | 1.49 dB on the schematic | ss_hot | 1.11 to 1.49 dB on the schematic; 2.67 to 3.32 dB on the drawn core |
+| RX insertion loss at 0.9 GHz (sp, design figure) | none | 0.91 dB on the schematic | ff_hot | 0.78 to 0.91 dB on the schematic; 0.74 to 0.84 dB on the drawn core |
+| ANT to RX isolation in TX mode at 1.8 GHz (sp) | at least 20 dB | 52.0 dB on the drawn core | ss_hot | met (52.3 dB on the schematic) |
+| antenna return loss, both modes, 0.9 to 1.8 GHz (sp) | at least 10 dB | 3.59 dB on the drawn core | ss_hot | missed at every corner: 3.59 to 4.41 dB on the drawn core, 7.69 to 9.78 dB on the schematic |
 | TX input 1 dB compression at 0.9 GHz (p1db) | at least 20 dBm | above 23.98 dBm | every corner | met (no 1 dB compression up to the last step) |
-| zap: antenna peak (esd) | at most 6 V | 7.29 V | ff_hot | missed at ss_hot and ff_hot |
+| zap: antenna peak (esd) | at most 6 V | 7.29 V on the schematic | ff_hot | missed at ss_hot and ff_hot on the schematic; the drawn core's zap-path wiring adds 1.38 V at 1.2 A |
 | zap: largest terminal pair, transistors, wells, resistor bodies and MIM plates (esd) | at most 3.6 V | 5.00 V | ff_hot | missed at tt, ss_hot and ff_hot |
 | zap: largest forward bias of any junction (esd, project row) | at most 0.5 V | 1.58 V | ss_cold | missed at every corner |
 | zap powered in TX mode: largest terminal pair (zaptx, project row) | at most 3.6 V | 3.89 V | ff_hot | missed at ff_hot |
@@ -56,32 +59,32 @@ listed in `signoff/pending` with its reason.
 | detector margin under mismatch (det) | at least 0 V | at least 3.66 V | ff_hot, sample 5 | met in all ten samples |
 | detector threshold (det) | at most 6 V | above 6.72 V | tt | missed at every corner (above 6.47 to 6.72 V) |
 | supply current (idd) | at most 1 uA | 0.003 uA | tt | met |
-| whole-circuit loss 1 us after each select edge, tt (mode) | at most 2 dB | 1.36 dB | tt | met |
-| the same at every corner (mode) | at most 2 dB | 1.84 dB | ss_hot | met |
+| whole-circuit loss 1 us after each select edge, tt (mode) | at most 2 dB | 1.36 dB on the schematic | tt | missed on the drawn core (2.81 to 3.82 dB over the corners); met on the schematic |
+| the same at every corner (mode) | at most 2 dB | 1.84 dB on the schematic | ss_hot | missed on the drawn core (2.81 to 3.82 dB); met on the schematic |
 | model against transistors, RX loss | at most 0.3 dB | no figure | | the model is not built yet |
 | drawn RX core alone: RX noise figure at 1.8 GHz (rx_core, extracted) | at most 1.6 dB | 1.21 dB | ss_hot | met (0.77 to 1.21 dB); DRC clean, LVS matched |
 
 The switch devices of the RX core are drawn a second time, as one column of rows that share
 their buses (`doc/layout.rst`). The drawn core still adds 1.61 pF over its schematic at ANT in
 RX mode at 1.8 GHz and 0.61 pF in TX mode (`make capacitance`, tt, commit 8c897c9), against
-0.3 pF meant, and its zap path has 1.15 ohm of wiring (`make metal`), against 0.3 ohm. On that
-core, with the repaired RX arm, the mode bench's loss reaches 2.81 to 3.82 dB, over its 2 dB
-row, and the TX loss 1.54 dB at ss_hot (`signoff sim doc/extracted.toml mode sp`, four corners,
-commit 8c897c9's circuit), so the rows above stay on the schematic; `doc/design_notes.rst`
-("The drawn RX core, second drawing") records the attempts.
+0.3 pF meant, and its zap path has 1.15 ohm of wiring (`make metal`), against 0.3 ohm. That is why
+the drawn core misses the rows that the table marks so, and why the riesel_guard rows stay on
+the schematic; `doc/design_notes.rst` ("The drawn RX core, second drawing") records the
+attempts.
 
-The RX arm takes the zap through frequency feeds from ANT to every RX gate. ANT stays under 6 V
-at tt and ss_cold and reaches 6.61 V at ss_hot and 7.29 V at ff_hot, where the top RX series
-device, whose gate cannot rise above ANT, runs saturated. The det and p1db benches run at a
-tolerance where the gate means behind the feeds' resistors no longer move (reltol 1e-6 with
-trtol 7000). There no node rises 20 mV under a 20 dBm tone, and none up to the highest step of
-6.5 to 6.7 V of ANT peak: the threshold string takes ANT through a 10 ns low-pass and never
-conducts under a tone, so the margin is met and the threshold row, read from tones, is missed.
-The string's own drop at 2 uA, the zap's threshold, is 5.39 V at ss_cold. Every junction at
-20 dBm stays under 0.5 V at tt, ss_hot and ff_hot; at ss_cold the on TX series arm's p-wells and
-the deep n-well limit stand 0.60 to 0.72 V forward on the shared deep n-well's swing. The kit
-spiral at ANT is the 9.9 nH one. `doc/design_notes.rst` reads the zap device by device and
-records each attempt.
+The RX arm takes the zap through frequency feeds from ANT to every RX gate. On the schematic,
+which leaves out the drawn core's 1.15 ohm of zap-path wiring (1.38 V at 1.2 A, `make metal`),
+ANT stays under 6 V at tt and ss_cold and reaches 6.61 V at ss_hot and 7.29 V at ff_hot, where
+the top RX series device, whose gate cannot rise above ANT, runs saturated; with the wiring's
+drop added, tt misses 6 V as well. The det and p1db benches run at a tolerance where the gate
+means behind the feeds' resistors no longer move (reltol 1e-6 with trtol 7000). There no node
+rises 20 mV under a 20 dBm tone, and none up to the highest step of 6.5 to 6.7 V of ANT peak:
+the threshold string takes ANT through a 10 ns low-pass and never conducts under a tone, so the
+margin is met and the threshold row, read from tones, is missed. The string's own drop at 2 uA,
+the zap's threshold, is 5.39 V at ss_cold. Every junction at 20 dBm stays under 0.5 V at tt,
+ss_hot and ff_hot; at ss_cold the on TX series arm's p-wells and the deep n-well limit stand
+0.60 to 0.72 V forward on the shared deep n-well's swing. The kit spiral at ANT is the 9.9 nH
+one. `doc/design_notes.rst` reads the zap device by device and records each attempt.
 
 A zap on ANT while the switch is powered in TX mode reaches the power amplifier: the TX pin
 follows ANT through the on TX series arm and peaks at 4.5 V at tt and 5.1 V at ff_hot (4.2 to
@@ -94,9 +97,10 @@ RX mode (`make zaprx`, TX on 50 ohm) the TX pin stays under 0.1 V and the larges
 The nf bench prints two figures at 1.8 GHz in RX mode. `rx_nf_1g8_db`, the row's figure, is
 ngspice's .noise figure with both ports referred to 290 K. `rx_nf_passive_1g8_db` is the figure
 that a passive network reaches at the corner's temperature, 1 + (1/G_A - 1) T/T0, from the same
-deck's available gain: 0.41 to 0.68 dB over the corners. The kit's nfet_01v8 makes only 78 to 83%
-of its thermal noise at V_DS = 0, so .noise reads 0.03 to 0.04 dB low here; quote the passive figure.
-See "RX noise figure below the passive bound" in `doc/design_notes.rst`.
+deck's available gain: 0.41 to 0.68 dB over the corners on the schematic. The kit's nfet_01v8
+makes only 78 to 83% of its thermal noise at V_DS = 0, so .noise reads 0.03 to 0.04 dB low here;
+quote the passive figure. See "RX noise figure below the passive bound" in
+`doc/design_notes.rst`.
 
 The crossings that the specification's ranges allow beyond the four locked corners were run once
 outside CI; `doc/crossings.rst` records them.
