@@ -47,7 +47,7 @@ sp bench and judged by no row. A row that failed is listed in `signoff/pending` 
 | ANT to RX isolation in TX mode at 1.8 GHz (sp) | at least 20 dB | 52.0 dB on the drawn core | ss_hot | met (52.3 dB on the schematic) |
 | antenna return loss, both modes, 0.9 to 1.8 GHz (sp) | at least 10 dB | 3.59 dB on the drawn core | ss_hot | missed at every corner: 3.59 to 4.41 dB on the drawn core, 7.69 to 9.78 dB on the schematic |
 | TX input 1 dB compression at 0.9 GHz (p1db) | at least 20 dBm | above 23.98 dBm | every corner | met (no 1 dB compression up to the last step) |
-| zap: antenna peak (esd) | at most 6 V | 7.29 V on the schematic | ff_hot | missed at ss_hot and ff_hot on the schematic; the drawn core's zap-path wiring adds 1.38 V at 1.2 A |
+| zap: antenna peak (esd) | at most 6 V | 7.29 V on the schematic | ff_hot | missed at ss_hot and ff_hot on the schematic; the drawn core's zap-path wiring adds 1.38 V at 1.2 A (`make metal`) |
 | zap: largest terminal pair, transistors, wells, resistor bodies and MIM plates (esd) | at most 3.6 V | 5.00 V | ff_hot | missed at tt, ss_hot and ff_hot |
 | zap: largest forward bias of any junction (esd, project row) | at most 0.5 V | 1.58 V | ss_cold | missed at every corner |
 | zap powered in TX mode: largest terminal pair (zaptx, project row) | at most 3.6 V | 3.89 V | ff_hot | missed at ff_hot |
